@@ -25,14 +25,16 @@ def main(argv=None):
     parser.add_argument("view", choices=["gds", "lef"])
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", type=Path, default=ROOT / "build")
+    parser.add_argument("--lef-dir", type=Path, default=None,
+                        help="where LEF files go (default: beside each cell's CDL)")
     args = parser.parse_args(argv)
     for cell in args.cells:
         if args.view == "gds":
             gds(cell, args.out / "gds" / f"{cell}.gds")
         else:
             from . import lef
-            lef.write(cell, args.out / "gds" / f"{cell}.gds", schematic(cell),
-                      ROOT / "cells" / cell / f"{cell}.lef")
+            folder = args.lef_dir or ROOT / "cells" / cell
+            lef.write(cell, args.out / "gds" / f"{cell}.gds", schematic(cell), folder / f"{cell}.lef")
     return 0
 
 
