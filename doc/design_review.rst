@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan of the library went through two reviews before the cells were built. Each row below gives the case that fails, how bad it is, what we changed in the plan, and the test or run that covers it. So far only ub_c2_1 is drawn. Where the part is not built yet the last column says so and names the run that will cover the row. The second review's cases were simulated on stand-in netlists in studies/second_review, and its README gives the decks, corners and figures.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - P1
+     - ub_dor2_1 as the paper draws it, long precharge with A = B = 0 at ff 1.32 V 125 C. Z floats and leakage lifts it from 0 to 0.76 V within 1 us.
+     - high
+     - Weak inverter pair on Z. The retention bench pauses in every state that leaves a node floating or kept.
+     - Not built yet. The retention_ub_dor2_1 row at ff_1p32V_125C will cover it.
+   * - O1
+     - ub_hsctl_1 with LT = !X. The latch reopens while ROUT still offers the item, and a token model lost items on every seed.
+     - high
+     - LT = !(X + Y), with the GATE pulse held to the dlhq's minimum width.
+     - Not built yet. The Icarus FIFO run (order and count) will cover it, with the pulse check that the second review's case 1 calls for.
+   * - O2
+     - ub_dor2_1 in precharge with Z = 0 when A rises. M1, the A device and M6 lift Z to between 0.27 and 0.46 V.
+     - high
+     - Defined behaviour, an input rising in precharge leaves Z at 0, with an EN-gated device between M6 and Z.
+     - Not built yet. The logic check (precharge = "!EN") and the retention rows will cover it.
+   * - L1
+     - ub_dor2_1 in a PCHB pipeline holds Z through precharge, while the enable waits for Z to go neutral, so the first token deadlocks.
+     - high
+     - Z falls in precharge once A and B are both low, Z' = EN (Z + A + B) + !EN Z (A + B).
+     - Not built yet. The logic check and the PCHB ring bench (pchb_cycles row) will cover it.
+   * - L1b
+     - ub_dor2_1 with EN rising while A is still high. Z dips to 0.87 V at ss 1.08 V 125 C.
+     - medium
+     - Size and order the foot and the buffer. The slope bench drives EN edges.
+     - Not built yet. The slope_ub_dor2_1 row will cover it.
+   * - O3
+     - ub_hsctl_1's statetable with one look-up per move. From reset, RIN rising gives X = 1 but the table keeps ROUT at 0 while the cell raises it.
+     - medium
+     - The statetable is written in settled form.
+     - Not built yet. The logic check will cover it.
+   * - O4, L2, B2
+     - mutex_filter_cut leaves G1 low for good, so the overlap row it names never fails.
+     - high
+     - The cut must fail the logic check. A second fault, mutex_filter_bypassed, moves both filter sources to VDD and must fail the overlap row.
+     - Not built yet. The faults check will cover both patches once ub_mutex2_1 exists.
+   * - O4b, L5
+     - A fault patched into the CDL alone is replayed on a stale GDS and extraction, so the keeper-deleted cell keeps its keeper.
+     - high
+     - Each patch changes the CDL and the cell module together, and its build redraws and extracts the cell.
+     - Not built yet. The faults check will cover it with the first patch.
+   * - L3
+     - Power-up without reset. The interim FIFO and the self-timed ring have no defined state, and a 7-stage ring can start with no token.
+     - high
+     - Interim FIFO from ub_c2r_1, ring links gated by kit and2 cells during reset with one stage forced to 1, and models that start at X.
+     - ub_c2_1's Verilog model starts at X. The Icarus run from X is not built yet and will cover the rest.
+   * - L4
+     - Mutex handover, R1 released while R2 waits. The overlap reaches 0.36 V with 20 fF on G1 at tt.
+     - medium
+     - Break-before-make grants, or a max_capacitance on G1 and G2 where the row holds. The bench covers handovers in both orders.
+     - Not built yet. The mutex_overlap row will cover it, with the load pairs of the second review's case 3.
+   * - O5, B1
+     - CI on 2 cores with full 7 by 7 tables would take about 68 minutes against a 60-minute limit.
+     - high
+     - A 5 by 5 index from the kit's points, one deck per cell with all its grid points, and measured stage times in the README.
+     - The README's CI time table, so far with ub_c2_1's layout, extraction and sign-off only. Characterisation and the benches are not built yet.
+   * - B3
+     - The slope row cannot tell our cells from the kit-cell loop, which moved Z by only 4.6 mV under a 2.5 ns ramp.
+     - medium
+     - The slope bench first finds a case that makes the kit-cell loop glitch and holds every cell to it in the same run.
+     - Not built yet. The slope rows and the slope_baseline study will cover it.
+
+Second review
+-------------
+
+A case holds when the simulation shows the failure it describes against the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 8 26 20
+
+   * - Case
+     - Failing case and what we found
+     - Verdict
+     - Severity
+     - Fix we take
+     - Covered by
+   * - 1
+     - ub_hsctl_1's latch-open pulse, as a full stage drains with the next request waiting, does not wait for LT. With the bare eight-pin dlhq bank at ss the pulse reaches 0.64 V and is 147 ps wide at half supply, and the latch misses the new item. With 100 um of route or at 300 fF the pulse never reaches half supply. The item is lost at every load at ss and tt.
+     - holds
+     - high
+     - The set of X waits for LT. X becomes an asymmetric C-element with LT as a plus input, as in ub_ac2p_1, and LT gets a stronger driver. The pulse is judged on a transistor-level run against the dlhq's min_pulse_width at the measured GATE slew, since the settled statetable cannot show it and a fixed 0.121 ns passes a pulse that loses data. doc/cells/ub_hsctl_1.md holds these rules.
+     - Now case1_lt_pulse in studies/second_review. Later a pulse bench on the extracted ub_hsctl_1 with its dlhq bank, at every LT load up to the Liberty maximum.
+   * - 2
+     - The FIFO has no matched delay between request and data. In four empty stages at ss a stage's request takes 545 to 999 ps and its data 275 to 489 ps, so the slack grows along the FIFO and is least at stage 0 (272 ps). The data would lose only with C-elements about 156 ps faster than ours.
+     - does not hold
+     - low
+     - No matched delay. The slack rests on the C-element being slower than the latch, which nothing enforces, so the deck's sequence becomes a bench. block/ub_fifo4/README.md holds the rule.
+     - Now case2_fifo_bundle in studies/second_review. Later a bench on the extracted controller and bank that requires positive slack at every stage and corner.
+   * - 3
+     - The handover bench misses the worst load, a heavy old grant with a light new one. That pair gives 92 percent of VDD of overlap at tt and ss, against 41 percent with 300 fF on both grants and a limit of 10 percent. At 20 fF the unequal pair gives 28 to 29 percent and the equal pair 14 to 15 percent.
+     - holds
+     - medium
+     - The mutex bench runs handovers in both orders with each grant at 1 fF and at the largest load, all four pairs. A max_capacitance, if we keep that route, is set from the unequal pair. Since even 20 fF fails there, break-before-make grants are the likelier fix. doc/cells/ub_mutex2_1.md holds these rules.
+     - Now case3_mutex_handover in studies/second_review. Later the mutex_overlap row, not built yet.
+   * - 4
+     - A stalled token in ub_dor2_1 (EN = 1, A = B = 0, Z = 1) leaves N_DYN with no device holding it. At ff 1.32 V 125 C leakage lifts N_DYN to 0.44 V within 1 us, and Z moves by 1.6 percent of VDD in 20 ms. The cell then draws 7.1 uA, against 0.03 uA with N_DYN held low.
+     - does not hold
+     - low
+     - No change for retention. A and B may fall while EN = 1 with Z holding, so the cell is judged without precharge = "!EN" and the logic check explores those moves. The state is named in the retention and noise benches and in Liberty's leakage states. A full keeper pair on N_DYN, as in ub_dc2_1, remains the option if that leakage is too high. doc/cells/ub_dor2_1.md holds these rules.
+     - Now case4_dor2_stall in studies/second_review. Later the retention bench's pause in this state, not built yet.

@@ -45,11 +45,11 @@ Each cell is drawn by the package ubod with klayout.db from one rule table, ubod
 
 ## CI time
 
-.ci/run installs, builds, tests and signs off, and prints signoff/pending. The plan's budget is 60 minutes on 2 cores.
+.ci/run installs, builds, tests and signs off, and prints signoff/pending. The plan's budget is 60 minutes on 2 cores. The times below are from the latest run of .ci/run on a fresh clone, held to 2 cores with taskset and started with an empty HOME. The install stage found the Python packages already installed. Installing them into an empty virtual environment from PyPI took 12 s more on this machine.
 
 | Stage | Plan budget on 2 cores | Latest CI run |
 |---|---|---|
-| install | 3 min | |
-| layout, LEF, extraction | 2 min | |
-| unit tests | | |
-| signoff | 34 min (checks, benches, faults) | |
+| install | 3 min | 11 s |
+| layout, LEF and extraction (ub_c2_1) | 2 min for ten cells | 3 s |
+| unit tests | | 6 s |
+| signoff (layout checks of ub_c2_1; no Liberty, bench, block or fault yet) | 34 min with benches, block and faults | 39 s |

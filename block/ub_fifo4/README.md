@@ -1,0 +1,12 @@
+# ub_fifo4
+
+Four-stage micropipeline FIFO with 8-bit banks of sg13g2_dlhq_1 and an arbitrated merge of two producers through ub_mutex2_1. Not built yet. This note holds the rules the block must meet when it is built, beyond the plan's description.
+
+## Request against data
+
+In an empty FIFO every latch is transparent. The request moves through two C-elements a stage, and the data through one dlhq D to Q delay and its route, with no matched delay between the two. The data must reach each bank, plus the dlhq's setup to GATE falling, before that stage's LT closes.
+
+In the second review's study (studies/second_review, case 2) four stand-in stages at ss 1.08 V 125 C gave a least slack of 272 ps, at stage 0, and the slack grew along the FIFO, because a stage's request took about twice as long as its data. The block relies on that, and nothing enforces it, so it is checked.
+
+- A bench on the extracted controller and bank, with the routed block's wire loads, requires positive slack at every stage and at every corner.
+- ub_hsctl_1's datasheet states the constraint, that data must settle at the bank before its LT falls, less the dlhq's setup.
