@@ -6,6 +6,8 @@ import pytest
 
 from ubod import kit, rules
 
+from table_edits import edited_table, shifted_table
+
 GRID = 0.005
 CELL = "sg13g2_inv_1"
 
@@ -23,24 +25,6 @@ def site():
 @pytest.fixture
 def table():
     return rules.load()
-
-
-def edited_table(tmp_path, name, pattern, replacement):
-    """A copy of the rule table with one substitution on the line of entry NAME."""
-    lines = rules.TABLE.read_text().splitlines(keepends=True)
-    hits = [i for i, line in enumerate(lines) if re.match(rf'"?{re.escape(name)}"?\s*=', line)]
-    assert len(hits) == 1, f"table has {len(hits)} lines for {name}"
-    edited, count = re.subn(pattern, replacement, lines[hits[0]], count=1)
-    assert count == 1, f"{pattern!r} not on the line of {name}"
-    lines[hits[0]] = edited
-    path = tmp_path / "rules.toml"
-    path.write_text("".join(lines))
-    return path
-
-
-def shifted_table(tmp_path, name, step):
-    value = rules.load()[name]
-    return edited_table(tmp_path, name, r"value = [-0-9.]+", f"value = {round(value + step, 6)!r}")
 
 
 def redraw(layout, layer, change):

@@ -43,26 +43,29 @@ def test_wrong_cell_name_fails(gds, schematic):
         lef.abstract("ub_c9_1", gds, schematic)
 
 
-def test_label_off_pin_fails(gds, schematic, tmp_path):
+def edited_copy(gds, tmp_path, edit):
+    """A copy of the drawn cell with its Metal1 labels changed by EDIT."""
     layout = db.Layout()
     layout.read(str(gds))
-    cell = layout.cell("ub_c2_1")
-    cell.shapes(layout.layer(8, 25)).insert(db.Text("A", db.Trans(db.Point(100, 1800))))
-    moved = tmp_path / "moved.gds"
-    layout.write(str(moved))
+    edit(layout.cell("ub_c2_1").shapes(layout.layer(8, 25)))
+    path = tmp_path / "edited.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_label_off_pin_fails(gds, schematic, tmp_path):
+    def stray_label(texts):
+        texts.insert(db.Text("A", db.Trans(db.Point(100, 1800))))
+
     with pytest.raises(lef.LefError):
-        lef.abstract("ub_c2_1", moved, schematic)
+        lef.abstract("ub_c2_1", edited_copy(gds, tmp_path, stray_label), schematic)
 
 
 def test_port_without_pin_fails(gds, schematic, tmp_path):
-    layout = db.Layout()
-    layout.read(str(gds))
-    cell = layout.cell("ub_c2_1")
-    texts = cell.shapes(layout.layer(8, 25))
-    for shape in list(texts.each()):
-        if shape.text.string == "B":
-            texts.erase(shape)
-    dropped = tmp_path / "dropped.gds"
-    layout.write(str(dropped))
+    def drop_b(texts):
+        for shape in list(texts.each()):
+            if shape.text.string == "B":
+                texts.erase(shape)
+
     with pytest.raises(lef.LefError):
-        lef.abstract("ub_c2_1", dropped, schematic)
+        lef.abstract("ub_c2_1", edited_copy(gds, tmp_path, drop_b), schematic)

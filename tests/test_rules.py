@@ -1,10 +1,19 @@
 """The [rules] table against the kit's KLayout deck and its layout rules document."""
 import json
-import re
 
 import pytest
 
 from ubod import deck, rules
+
+import table_edits
+
+
+def edited_table(tmp_path, name, pattern, replacement):
+    return rules.load(table_edits.edited_table(tmp_path, name, pattern, replacement))
+
+
+def shifted_table(tmp_path, name, step):
+    return rules.load(table_edits.shifted_table(tmp_path, name, step))
 
 GRID = 0.005
 
@@ -24,24 +33,6 @@ def deck_path():
 @pytest.fixture(scope="module")
 def document():
     return deck.document_text()
-
-
-def edited_table(tmp_path, name, pattern, replacement):
-    """A copy of the rule table with one substitution on the line of entry NAME."""
-    lines = rules.TABLE.read_text().splitlines(keepends=True)
-    hits = [i for i, line in enumerate(lines) if re.match(rf'"?{re.escape(name)}"?\s*=', line)]
-    assert len(hits) == 1, f"table has {len(hits)} lines for {name}"
-    edited, count = re.subn(pattern, replacement, lines[hits[0]], count=1)
-    assert count == 1, f"{pattern!r} not on the line of {name}"
-    lines[hits[0]] = edited
-    path = tmp_path / "rules.toml"
-    path.write_text("".join(lines))
-    return rules.load(path)
-
-
-def shifted_table(tmp_path, name, step):
-    value = rules.load()[name]
-    return edited_table(tmp_path, name, r"value = [-0-9.]+", f"value = {round(value + step, 6)!r}")
 
 
 def edited_deck(tmp_path, deck_path, **changes):
