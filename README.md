@@ -18,7 +18,7 @@ make        # installs the Python packages, draws the cells, writes LEF, extract
 make test   # unit tests
 ```
 
-`make` installs what the build reads (the Python package with klayout and pytest from PyPI, and poppler-utils from Debian when pdftotext is missing). The project also needs these tools on the PATH, which it uses as installed:
+`make views` copies the generated LEF files over the committed ones in cells/, and signoff's rebuilt check holds the two equal. `make` installs what the build reads (the Python package with klayout and pytest from PyPI, and poppler-utils from Debian when pdftotext is missing). The project also needs these tools on the PATH, which it uses as installed:
 
 | Tool | Used for |
 |---|---|

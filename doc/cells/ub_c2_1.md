@@ -30,6 +30,8 @@ The cell is 8 sites wide (3.84 by 3.78 um, 14.515 um2 in the latest signoff run)
 
 Both rows share one unbroken diffusion with the gate order MN4, MN3, MN5, MN2, MN1, MN6 (B, A, Z, B, A, Z_N). N2 and P2 run along the rows above and below the supply contacts. Z_N reaches the inverter's gate through a poly strip contacted from each row, so no Metal1 strap crosses the space between the rows and the three input wires pass freely. Only Metal1 is used, and every pin is a Metal1 wire with a label on the pin purpose.
 
+A and B are 0.16 um wires, narrower than a Via1 pad, and the Z feedback wire runs 0.18 um from each of them. A router can therefore land a via on A or B only left of the Z wire's end, between x = 0.52 and 1.22 um, while Z takes vias anywhere along its strap. The routed block will show whether that window is enough in a dense placement.
+
 ## Model
 
 cells/ub_c2_1/ub_c2_1.v is a functional model whose state starts at X and stays X until both inputs agree, as the silicon's state is unknown at power-up.
