@@ -95,7 +95,7 @@ A case holds when the simulation shows the failure it describes against the plan
      - ub_hsctl_1's latch-open pulse, as a full stage drains with the next request waiting, does not wait for LT. With the bare eight-pin dlhq bank at ss the pulse reaches 0.64 V and is 147 ps wide at half supply, and the latch misses the new item. With 100 um of route or at 300 fF the pulse never reaches half supply. The item is lost at every load at ss and tt.
      - holds
      - high
-     - The set of X waits for LT. X becomes an asymmetric C-element with LT as a plus input, as in ub_ac2p_1, and LT gets a stronger driver. The pulse is judged on a transistor-level run against the dlhq's min_pulse_width at the measured GATE slew, since the settled statetable cannot show it and a fixed 0.121 ns passes a pulse that loses data. doc/cells/ub_hsctl_1.md holds these rules.
+     - The set of X waits for LT. X becomes an asymmetric C-element with LT's pre-driver node as a plus input, as in ub_ac2p_1, and LT gets a stronger driver. The pulse is judged on a transistor-level run against the dlhq's min_pulse_width at the measured GATE slew, since the settled statetable cannot show it and a fixed 0.121 ns passes a pulse that loses data. doc/cells/ub_hsctl_1.md holds these rules.
      - Now case1_lt_pulse in studies/second_review. Later a pulse bench on the extracted ub_hsctl_1 with its dlhq bank, at every LT load up to the Liberty maximum.
    * - 2
      - The FIFO has no matched delay between request and data. In four empty stages at ss a stage's request takes 545 to 999 ps and its data 275 to 489 ps, so the slack grows along the FIFO and is least at stage 0 (272 ps). The data would lose only with C-elements about 156 ps faster than ours.
@@ -107,11 +107,58 @@ A case holds when the simulation shows the failure it describes against the plan
      - The handover bench misses the worst load, a heavy old grant with a light new one. That pair gives 92 percent of VDD of overlap at tt and ss, against 41 percent with 300 fF on both grants and a limit of 10 percent. At 20 fF the unequal pair gives 28 to 29 percent and the equal pair 14 to 15 percent.
      - holds
      - medium
-     - The mutex bench runs handovers in both orders with each grant at 1 fF and at the largest load, all four pairs. A max_capacitance, if we keep that route, is set from the unequal pair. Since even 20 fF fails there, break-before-make grants are the likelier fix. doc/cells/ub_mutex2_1.md holds these rules.
+     - The mutex bench runs handovers in both orders with each grant at 1 fF and at the largest load, all four pairs. The grants are buffered and interlocked, with a max_capacitance set from the worst pair (see the review of the changes, rows 4 and 5). doc/cells/ub_mutex2_1.md holds these rules.
      - Now case3_mutex_handover in studies/second_review. Later the mutex_overlap row, not built yet.
    * - 4
      - A stalled token in ub_dor2_1 (EN = 1, A = B = 0, Z = 1) leaves N_DYN with no device holding it. At ff 1.32 V 125 C leakage lifts N_DYN to 0.44 V within 1 us, and Z moves by 1.6 percent of VDD in 20 ms. The cell then draws 7.1 uA, against 0.03 uA with N_DYN held low.
      - does not hold
      - low
-     - No change for retention. A and B may fall while EN = 1 with Z holding, so the cell is judged without precharge = "!EN" and the logic check explores those moves. The state is named in the retention and noise benches and in Liberty's leakage states. A full keeper pair on N_DYN, as in ub_dc2_1, remains the option if that leakage is too high. doc/cells/ub_dor2_1.md holds these rules.
+     - A and B may fall while EN = 1 with Z holding, and the cell is judged without precharge = "!EN". The state is named in the retention and noise benches and in Liberty's leakage states. N_DYN gets a full keeper pair in evaluation and Liberty a min_pulse_width on A and B (see the review of the changes, row 2). doc/cells/ub_dor2_1.md holds these rules.
      - Now case4_dor2_stall in studies/second_review. Later the retention bench's pause in this state, not built yet.
+
+Review of the changes
+---------------------
+
+The rules that the second review's cases led to (doc/cells/ub_hsctl_1.md, ub_mutex2_1.md, ub_dor2_1.md and block/ub_fifo4/README.md) were reviewed in turn, by reading the plan and the change and with short ngspice runs on stand-in netlists at tt, ss and ff. Those stand-in decks were scratch work and are not kept in the repository, so the figures below size nothing. The notes above hold the rules as they now stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - With LT as X's plus input at the pin, AOUT to AIN depends on the load on LT, which Liberty cannot index. At ss it went from 613 ps with eight GATE pins to 1072 ps at 300 fF, against a flat 335 ps before.
+     - medium
+     - X takes LT's pre-driver node inside the cell. LT's max_capacitance is the largest load at which the pulse bench passes.
+     - Not built yet. ub_hsctl_1's arcs and the pulse bench.
+   * - 2
+     - ub_dor2_1 with inputs allowed to fall in evaluation has no minimum pulse. At ss with 30 fF a 60 ps pulse on A left Z near 0.89 V for 50 ns before it fell to 0.
+     - medium
+     - A full keeper pair on N_DYN during evaluation is a rule, Liberty carries a min_pulse_width on A and B while EN = 1, and the stalled state is entered after the shortest legal pulse.
+     - Not built yet. signoff's arcs check simulates the pulse width, and the retention and noise benches the state.
+   * - 3
+     - The note gave the wrong reason for leaving off precharge = "!EN". The key drops only evaluation moves that return an output to its precharged level, and this statetable has none, so it adds no move.
+     - low
+     - The note now says so. We still leave the key off, which costs nothing.
+     - doc/cells/ub_dor2_1.md.
+   * - 4
+     - Break-before-make grants alone do not meet the 10 percent row. NOR-interlocked grants still gave 39 to 42 percent with 300 fF on the old grant and 1 fF on the new, since no static gate switches below 10 percent of VDD.
+     - medium
+     - Buffered grants, an interlock at the output pins and a max_capacitance set from the worst load pair with the interlock in place, all three.
+     - Not built yet. The mutex_overlap row with all four load pairs.
+   * - 5
+     - Arrivals with unequal grant loads shift the decision. With 300 fF on G1 and 1 fF on G2, R1 lost while arriving up to 100 fs first at tt and ff and 200 fs at ss, so "first request wins down to 1 fs" fails and the tau fit is skewed.
+     - low
+     - Arrivals run at all four load pairs too, the grants are buffered, and the bench reports the decision offset that remains.
+     - Not built yet. The mutex bench.
+   * - 6
+     - The FIFO's least slack is at stage 0, behind the merge, which a bench on the controller and bank alone leaves out. With an assumed merge the slack fell to 86 ps at ss and 6 ps at ff -40 C, and the cold corners run only under make corners.
+     - medium
+     - The slack bench starts at the producers and runs through the mutex, the merge and the data multiplexer with a handover, under both configurations, against a stated margin.
+     - Not built yet. The FIFO's slack bench.
+
+Found sound in the same review: ub_hsctl_1 cannot deadlock, since LT is high exactly when X = Y = 0, the only state X sets from, and RESET_B leaves X and Y at 0 with LT high (reasoned). With the plus input the new item was captured at every LT load at ss, tt and ff. A mutex release with a 2.5 ns edge gave at most 2.1 percent overlap. The FIFO's slack grew along the stages at every corner, the cold ones included.

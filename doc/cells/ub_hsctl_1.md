@@ -15,6 +15,6 @@ When a full stage drains while the next request waits (X = 0, Y = 1, RIN = 1, th
 
 In the second review's study (studies/second_review, case 1) a stand-in built from ub_c2_1 and a sg13g2_nor2_1 for LT lost the new item at every load at ss and tt, even with the bare bank of eight GATE pins. The rules that follow come from that run.
 
-- X sets only after LT has risen. The set of X takes LT as a plus input (an asymmetric C-element, as in ub_ac2p_1), so the pulse lasts at least LT's own rise plus one C-element delay.
-- LT has a driver sized for eight GATE pins and their route, not a drive-1 NOR.
+- X sets only after LT has risen. The set of X takes LT's pre-driver node inside the cell as a plus input (an asymmetric C-element, as in ub_ac2p_1), so the pulse lasts at least LT's own rise plus one C-element delay. Taking the LT pin itself would make AOUT to AIN depend on the load on LT, which Liberty cannot index.
+- LT has a driver sized for eight GATE pins and their route, not a drive-1 NOR. Its max_capacitance in Liberty is the largest load at which the pulse bench below still passes.
 - A bench on the extracted cell with its dlhq bank measures LT's high width at every corner and at every LT load up to Liberty's max_capacitance. It judges the width against the dlhq's min_pulse_width on GATE at LT's measured slew, taken from the kit's Liberty. The fixed 0.121 ns is that table's entry for an 18.6 ps edge and passes pulses that lose data.
