@@ -49,7 +49,7 @@ Each cell is drawn by the package ubod with klayout.db from one rule table, ubod
 
 | Stage | Plan budget on 2 cores | Latest CI run |
 |---|---|---|
-| install | 3 min | 11 s |
-| layout, LEF and extraction (ub_c2_1) | 2 min for ten cells | 3 s |
+| install | 3 min | 12 s |
+| layout, LEF and extraction (ub_c2_1) | 2 min for ten cells | 4 s |
 | unit tests | | 6 s |
-| signoff (layout checks of ub_c2_1; no Liberty, bench, block or fault yet) | 34 min with benches, block and faults | 39 s |
+| signoff (layout checks of ub_c2_1; no Liberty, bench, block or fault yet) | 34 min with benches, block and faults | 41 s |
