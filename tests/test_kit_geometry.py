@@ -199,3 +199,8 @@ def test_command_line_fails_on_a_disagreement(tmp_path, capsys):
 def test_command_line_fails_on_a_missing_gds(tmp_path, capsys):
     assert kit.main(["--gds", str(tmp_path / "sg13g2_stdcell.gds")]) == 2
     assert "not found" in capsys.readouterr().err
+
+
+def test_unset_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert kit.main([]) == 2

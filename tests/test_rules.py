@@ -165,3 +165,9 @@ def test_document_that_is_not_a_pdf_raises(tmp_path):
     path.write_text("not a pdf\n")
     with pytest.raises(deck.DeckError, match="pdftotext failed"):
         deck.document_text(path)
+
+
+def test_unset_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(rules.RuleError):
+        deck.compare(rules.load())

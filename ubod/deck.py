@@ -1,11 +1,12 @@
 """Checks of the [rules] table against the kit's KLayout deck and layout rules document."""
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
+
+from .rules import kit_file
 
 DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 DOCUMENT = "ihp-sg13g2/libs.doc/doc/SG13G2_os_layout_rules.pdf"
@@ -20,13 +21,6 @@ NUMBER = r"(-?\d+(?:\.\d+)?)"
 
 class DeckError(Exception):
     pass
-
-
-def kit_file(relative):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DeckError("PDK_ROOT is not set")
-    return Path(root) / relative
 
 
 def deck_key(name):

@@ -1,7 +1,6 @@
 """Remeasures the [kit] figures of the rule table on the kit's own cells."""
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -10,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ubod import rules as rule_table
+from ubod.rules import kit_file
 
 KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
@@ -39,13 +39,6 @@ class Figure:
     table: float
     measured: float | None
     problem: str | None
-
-
-def kit_file(relative):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set")
-    return Path(root) / relative
 
 
 def read_gds(path=None):

@@ -1,4 +1,5 @@
 """Rule table of the ub cells: the kit's rule values and measured kit geometry."""
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,6 +9,14 @@ TABLE = Path(__file__).with_name("rules.toml")
 
 class RuleError(Exception):
     pass
+
+
+def kit_file(relative):
+    """A file of the kit, given relative to $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuleError("PDK_ROOT is not set")
+    return Path(root) / relative
 
 
 @dataclass(frozen=True)
