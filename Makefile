@@ -7,9 +7,13 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all setup gds lef extract views test corners clean
+# Liberty corners: CI's three, and the cold ones of make corners
+CORNERS := tt_1p20V_27C,ss_1p08V_125C,ff_1p32V_125C
+COLD := tt_1p20V_m40C,ss_1p08V_m40C,ff_1p32V_m40C
 
-all: setup gds lef extract
+.PHONY: all setup gds lef extract liberty verilog views test corners clean
+
+all: setup gds lef extract liberty verilog
 
 # tools the build and tests read besides the kit and signoff
 setup: build/setup.stamp
@@ -27,14 +31,22 @@ lef: gds
 extract: gds lef
 	$(SIGNOFF) extract signoff/ubod.toml $(CELLS)
 
+liberty: extract
+	$(PYTHON) -m ubod.characterise liberty $(CELLS) --corners $(CORNERS) --out build/lib
+
+verilog: liberty
+	$(PYTHON) -m ubod.characterise verilog $(CELLS) --out build/verilog
+
 # committed copies of the generated views
-views: lef
-	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+views: lef liberty verilog
+	for cell in $(CELLS); do cp build/lef/$$cell.lef build/verilog/$$cell.v cells/$$cell/; done
+	cp build/lib/ubod_*.lib lib/
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 corners: all
+	$(PYTHON) -m ubod.characterise liberty $(CELLS) --corners $(COLD) --out build/lib
 	$(SIGNOFF) run signoff/ubod_corners.toml
 
 clean:

@@ -1,0 +1,253 @@
+"""Kit bench: ub_c2_1 against the kit-cell loop in delay, energy and area."""
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from ubod.rules import RuleError, kit_file
+
+ROOT = Path(__file__).resolve().parents[2]
+ARCS_FILE = "kit_arcs.txt"
+HEADER = "dut arc load_f delay_s supply_j leakage_w window_s z_start_v z_end_v"
+OURS = "ours"
+BASELINE = "kit"
+ARCS = ("a_rise", "a_fall", "b_rise", "b_fall")
+
+CELL = "ub_c2_1"
+CELL_LEF = ROOT / "cells/ub_c2_1/ub_c2_1.lef"
+BASELINE_NETLIST = ROOT / "tests/cases/kit/ub_c2_kit.spice"
+KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+
+# Z must end its arc within this fraction of VDD of its new rail
+SETTLED = 0.02
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    dut: str
+    arc: str
+    load_f: float
+    delay_s: float
+    supply_j: float
+    leakage_w: float
+    window_s: float
+    z_start_v: float
+    z_end_v: float
+
+    @property
+    def rising(self):
+        return self.arc.endswith("_rise")
+
+
+@dataclass(frozen=True)
+class Worst:
+    ratio: float
+    arc: str
+    load_f: float
+    ours: float
+    baseline: float
+
+
+# What the deck wrote
+
+def _number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{what} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{what} {text!r} is not finite")
+    return value
+
+
+def read_arcs(path):
+    """VDD and the arcs of kit_arcs.txt, keyed by (dut, arc, load)."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    if not lines:
+        raise BenchError(f"{path} is empty")
+
+    fields = lines[0].split()
+    if len(fields) != 2 or fields[0] != "vdd":
+        raise BenchError(f"{path} starts with {lines[0]!r}, not 'vdd VALUE'")
+    vdd = _number(fields[1], "vdd")
+    if vdd <= 0:
+        raise BenchError(f"vdd {vdd} is not positive")
+    if len(lines) < 2 or lines[1].split() != HEADER.split():
+        raise BenchError(f"{path} has no column line {HEADER!r}")
+
+    arcs = {}
+    for number, line in enumerate(lines[2:], start=3):
+        where = f"{path} line {number}"
+        fields = line.split()
+        if len(fields) != len(HEADER.split()):
+            raise BenchError(f"{where} has {len(fields)} fields, not {len(HEADER.split())}: {line!r}")
+        dut, arc = fields[:2]
+        if dut not in (OURS, BASELINE):
+            raise BenchError(f"{where} names cell {dut!r}")
+        if arc not in ARCS:
+            raise BenchError(f"{where} names arc {arc!r}")
+        values = [_number(text, f"{where}:") for text in fields[2:]]
+        record = Arc(dut, arc, *values)
+        if record.load_f < 0 or record.delay_s <= 0 or record.window_s <= 0:
+            raise BenchError(f"{where} has a negative load or a delay or window that is not positive")
+        key = (dut, arc, record.load_f)
+        if key in arcs:
+            raise BenchError(f"{where} repeats {dut} {arc} at {record.load_f:g} F")
+        arcs[key] = record
+    if not arcs:
+        raise BenchError(f"{path} holds no arcs")
+    return vdd, arcs
+
+
+# Energy and ratios
+
+def internal_energy(record, vdd):
+    """Supply energy of the arc less leakage and, on a rising Z, the load's share."""
+    # The load's share is C VDD times Z's swing in the window. That is C VDD^2 only once Z
+    # has settled, and with 300 fF at ss Z is still about 5 mV short when the window ends.
+    load_share = record.load_f * vdd * (record.z_end_v - record.z_start_v) if record.rising else 0.0
+    return record.supply_j - record.leakage_w * record.window_s - load_share
+
+
+def settled(record, vdd):
+    final = vdd if record.rising else 0.0
+    return abs(record.z_end_v - final) <= SETTLED * vdd
+
+
+def pairs(arcs):
+    """(ours, baseline) for every arc and load, which must all be there."""
+    loads = sorted({load for _, _, load in arcs})
+    found = []
+    for load in loads:
+        for arc in ARCS:
+            ours = arcs.get((OURS, arc, load))
+            baseline = arcs.get((BASELINE, arc, load))
+            if ours is None or baseline is None:
+                missing = OURS if ours is None else BASELINE
+                raise BenchError(f"no {missing} {arc} at {load * 1e15:g} fF")
+            found.append((ours, baseline))
+    return found
+
+
+def worst(rows):
+    """The largest of (ratio, arc, load, ours, baseline) rows."""
+    if not rows:
+        raise BenchError("no ratios to compare")
+    return max((Worst(*row) for row in rows), key=lambda row: row.ratio)
+
+
+def compare(vdd, arcs):
+    """Worst delay ratio and worst energy ratio of ours over the baseline."""
+    delays = []
+    energies = []
+    for ours, baseline in pairs(arcs):
+        for record in (ours, baseline):
+            if not settled(record, vdd):
+                raise BenchError(
+                    f"{record.dut} Z ends {record.arc} at {record.load_f * 1e15:g} fF at {record.z_end_v:.4g} V, "
+                    f"not within {SETTLED:.0%} of its rail")
+        delays.append((ours.delay_s / baseline.delay_s, ours.arc, ours.load_f, ours.delay_s, baseline.delay_s))
+
+        ours_energy = internal_energy(ours, vdd)
+        baseline_energy = internal_energy(baseline, vdd)
+        if ours_energy <= 0 or baseline_energy <= 0:
+            raise BenchError(f"internal energy of {ours.arc} at {ours.load_f * 1e15:g} fF is not positive "
+                             f"({ours_energy:.4g} J ours, {baseline_energy:.4g} J kit loop)")
+        energies.append((ours_energy / baseline_energy, ours.arc, ours.load_f, ours_energy, baseline_energy))
+    return worst(delays), worst(energies)
+
+
+# Area from the LEF views
+
+def macro_area(text, name, where):
+    match = re.search(r"^\s*MACRO\s+" + re.escape(name) + r"\s*$(.*?)^\s*END\s+" + re.escape(name) + r"\s*$",
+                      text, re.M | re.S)
+    if not match:
+        raise BenchError(f"{where} has no MACRO {name}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", match.group(1), re.M)
+    if not size:
+        raise BenchError(f"{where} gives MACRO {name} no SIZE")
+    width = _number(size.group(1), f"{where} {name} width")
+    height = _number(size.group(2), f"{where} {name} height")
+    if width <= 0 or height <= 0:
+        raise BenchError(f"{where} gives MACRO {name} SIZE {width} BY {height}")
+    return width * height
+
+
+def _read(path, what):
+    try:
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read {what} {path}: {error}") from None
+
+
+def baseline_cells(path=BASELINE_NETLIST):
+    """Kit cells that the baseline subcircuit instantiates, one entry per instance."""
+    text = _read(path, "baseline netlist")
+    body = re.search(r"^\.subckt\s+\S+.*?$(.*?)^\.ends\b", text, re.M | re.S | re.I)
+    if not body:
+        raise BenchError(f"baseline netlist {path} has no subcircuit")
+    cells = [line.split()[-1] for line in body.group(1).splitlines() if line[:1] in ("X", "x")]
+    if not cells:
+        raise BenchError(f"baseline netlist {path} instantiates no cell")
+    return cells
+
+
+def area_ratio(cell_lef=CELL_LEF, kit_lef=None, netlist=BASELINE_NETLIST):
+    if kit_lef is None:
+        try:
+            kit_lef = kit_file(KIT_LEF)
+        except RuleError as error:
+            raise BenchError(str(error)) from None
+    ours = macro_area(_read(cell_lef, "LEF"), CELL, cell_lef)
+    kit_text = _read(kit_lef, "kit LEF")
+    baseline = sum(macro_area(kit_text, name, kit_lef) for name in baseline_cells(netlist))
+    return ours / baseline, ours, baseline
+
+
+# Report
+
+def report(folder):
+    vdd, arcs = read_arcs(Path(folder) / ARCS_FILE)
+    delay, energy = compare(vdd, arcs)
+    area, ours_area, baseline_area = area_ratio()
+    return "\n".join([
+        f"{CELL}_delay_ratio = {delay.ratio:.4f}",
+        f"{CELL}_energy_ratio = {energy.ratio:.4f}",
+        f"{CELL}_area_ratio = {area:.4f}",
+        f"kit: worst delay on {delay.arc} at {delay.load_f * 1e15:g} fF, "
+        f"{CELL} {delay.ours * 1e12:.1f} ps against the kit loop's {delay.baseline * 1e12:.1f} ps",
+        f"kit: worst energy on {energy.arc} at {energy.load_f * 1e15:g} fF, "
+        f"{CELL} {energy.ours * 1e15:.3f} fJ against the kit loop's {energy.baseline * 1e15:.3f} fJ",
+        f"kit: area {ours_area:.3f} um2 against the kit loop's {baseline_area:.3f} um2",
+    ]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", help="run folder of the kit deck (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise BenchError("no run folder given and SIGNOFF_DIR is not set")
+        text = report(folder)
+    except BenchError as error:
+        print(f"kit: {error}", file=sys.stderr)
+        return 1
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

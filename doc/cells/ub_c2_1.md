@@ -32,6 +32,40 @@ Both rows share one unbroken diffusion with the gate order MN4, MN3, MN5, MN2, M
 
 A and B are 0.16 um wires, narrower than a Via1 pad, and the Z feedback wire runs 0.18 um from each of them. A router can therefore land a via on A or B only left of the Z wire's end, between x = 0.52 and 1.22 um, while Z takes vias anywhere along its strap. The routed block will show whether that window is enough in a dense placement.
 
-## Model
+## Views
 
-cells/ub_c2_1/ub_c2_1.v is a functional model whose state starts at X and stays X until both inputs agree, as the silicon's state is unknown at power-up.
+| View | File | Made by |
+|---|---|---|
+| schematic | cells/ub_c2_1/ub_c2_1.cdl | written by hand |
+| LEF | cells/ub_c2_1/ub_c2_1.lef | `make views`, from the drawn GDS |
+| Liberty | lib/ubod_CORNER.lib | `make views`, from ngspice on the extracted netlist |
+| Verilog | cells/ub_c2_1/ub_c2_1.v | `make views`, with specify delays from the tt_1p20V_27C Liberty |
+
+The Liberty holds the cell as a statetable on the node IQ, so OpenSTA times all four arcs through the loop. Each arc is taken in the one side state its `when` allows, with the other input already at its final level. A rises Z when B = 1 and falls it when B = 0, and B likewise. The Verilog model's state starts at X and stays X until both inputs agree, as the silicon's state is unknown at power-up. Its specify delays are the Liberty's entries at 174 ps input slew and 39 fF load.
+
+## Timing and power
+
+These figures come from the committed Liberty files, written by `make liberty` on this machine and, for the cold corners, by `make corners`. Delays are at 174 ps input slew and 39 fF load.
+
+| Corner | A to Z rise | A to Z fall | B to Z rise | B to Z fall | Pin capacitance A, B | Mean leakage |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 266 ps | 266 ps | 272 ps | 272 ps | 4.86, 4.60 fF | 0.20 nW |
+| ss_1p08V_125C | 395 ps | 405 ps | 399 ps | 407 ps | 4.67, 4.43 fF | 0.78 nW |
+| ff_1p32V_125C | 192 ps | 191 ps | 205 ps | 203 ps | 5.11, 4.77 fF | 34.9 nW |
+| tt_1p20V_m40C | 264 ps | 265 ps | 269 ps | 270 ps | 4.86, 4.61 fF | 0.072 nW |
+| ss_1p08V_m40C | 397 ps | 411 ps | 399 ps | 409 ps | 4.63, 4.43 fF | 0.011 nW |
+| ff_1p32V_m40C | 183 ps | 181 ps | 192 ps | 190 ps | 5.08, 4.78 fF | 0.48 nW |
+
+Each input drives two NMOS and two PMOS gates, so its capacitance is about 1.7 times that of sg13g2_inv_1's input.
+
+## Against the kit-cell loop
+
+The kit bench (benches/kit.sp) drives ub_c2_1 and the loop users build today from sg13g2_and2_1, sg13g2_or2_1, sg13g2_a21oi_1 and sg13g2_inv_1 from the same sources in one run, with a 174 ps input slew and loads of 1, 39 and 300 fF. Energy is what each cell's own supply gives over the arc, less leakage and the load's share. The figures below are ours over the loop's, from `signoff run signoff/ubod.toml` and `make corners` on this machine.
+
+| Corner | Delay at 1 fF | Delay at 39 fF | Delay at 300 fF | Worst energy |
+|---|---|---|---|---|
+| tt_1p20V_27C | 0.68 to 0.86 | 0.82 to 0.95 | 1.02 to 1.05 | 0.71 |
+| ss_1p08V_125C | 0.66 to 0.81 | 0.82 to 0.93 | 1.02 to 1.06 | 0.71 |
+| ff_1p32V_125C | 0.67 to 0.93 | 0.84 to 1.01 | 1.02 to 1.07 | 0.70 |
+
+The cell is 0.444 of the loop's area. Up to a few tens of femtofarads it is faster, since the loop takes two gate delays and an inverter where ours takes one stage and an inverter. At 300 fF the output inverter alone sets the delay, and ours is narrower than inv_1 (see Sizes). The specification's kit_delay row therefore fails by 5 to 7 percent at 300 fF at every corner and stands on signoff/pending with those values. A wider output stage needs a second finger and a ninth site, which puts the cell exactly at its 16.33 um2 area goal.
