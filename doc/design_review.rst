@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library went through two reviews before the cells were built. Each row below gives the case that fails, how bad it is, what we changed in the plan, and the test or run that covers it. So far only ub_c2_1 is drawn. Where the part is not built yet the last column says so and names the run that will cover the row. The second review's cases were simulated on stand-in netlists in studies/second_review, and its README gives the decks, corners and figures.
+The plan of the library went through two reviews before the cells were built. Each row below gives the case that fails, how bad it is, what we changed in the plan, and the test or run that covers it. So far only ub_c2_1 is built. Where the part is not built yet the last column says so and names the run that will cover the row. The second review's cases were simulated on stand-in netlists in studies/second_review, and its README gives the decks, corners and figures.
 
 First review
 ------------
@@ -69,7 +69,7 @@ First review
      - CI on 2 cores with full 7 by 7 tables would take about 68 minutes against a 60-minute limit.
      - high
      - A 5 by 5 index from the kit's points, one deck per cell with all its grid points, and measured stage times in the README.
-     - The README's CI time table, so far with ub_c2_1's layout, extraction and sign-off only. Characterisation and the benches are not built yet.
+     - The README's CI time table, which now holds ub_c2_1's characterisation at the three CI corners and its extrapolation to ten cells. The extrapolation is over the 15-minute line, and the README says by how much.
    * - B3
      - The slope row cannot tell our cells from the kit-cell loop, which moved Z by only 4.6 mV under a 2.5 ns ramp.
      - medium

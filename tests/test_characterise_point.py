@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -10,11 +9,10 @@ import pytest
 
 from ubod.characterise import liberty
 
+from plain_ngspice import EXTRACTED, MODELS, kit_root, start_up
+
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "lib/ubod_tt_1p20V_27C.lib"
-EXTRACTED = ROOT / "build/extracted/ub_c2_1.spice"
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 VDD = 1.2
 SLEW_NS, LOAD_PF = 0.0186, 0.3
@@ -88,10 +86,7 @@ def measured(log, names):
 
 def run_deck(edge, folder, pdk):
     folder.mkdir()
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        f"osdi {pdk}/{OSDI}/psp103.osdi\n"
-        f"osdi {pdk}/{OSDI}/psp103_nqs.osdi\n")
+    start_up(folder, pdk)
     (folder / "point.sp").write_text(deck(edge, pdk))
     run = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True,
                          timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -104,13 +99,7 @@ def run_deck(edge, folder, pdk):
 @pytest.fixture(scope="module")
 def plain(tmp_path_factory):
     """{edge: {"delay", "transition"}} in seconds from the plain decks."""
-    if not EXTRACTED.is_file():
-        pytest.fail(f"{EXTRACTED.relative_to(ROOT)} is missing: run make first")
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        pytest.fail("PDK_ROOT is not set")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
+    pdk = kit_root()
     folder = tmp_path_factory.mktemp("point")
     return {edge: run_deck(edge, folder / edge, pdk) for edge in ARCS}
 

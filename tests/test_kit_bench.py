@@ -10,12 +10,11 @@ import pytest
 
 from ubod.benches import kit
 
+from plain_ngspice import EXTRACTED, MODELS, kit_root, start_up
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/kit"
 BENCH = ROOT / "benches/kit.sp"
-EXTRACTED = ROOT / "build/extracted/ub_c2_1.spice"
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 LOADS = ("light", "middle", "heavy")
 DUTS = ("ours", "kit")
@@ -185,22 +184,12 @@ def hand_energies(times, waves, vdd):
 @pytest.fixture(scope="module")
 def hand_run(tmp_path_factory):
     """The bench at tt in plain ngspice, with its waveforms and the post script's figures."""
-    if not EXTRACTED.is_file():
-        pytest.fail(f"{EXTRACTED.relative_to(ROOT)} is missing: run make first")
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        pytest.fail("PDK_ROOT is not set")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-
+    pdk = kit_root()
     folder = tmp_path_factory.mktemp("kit")
     vdd = 1.2
     voltages = ["a", "b"] + [f"z_{dut}_{load}" for load in LOADS for dut in DUTS]
     currents = [f"{dut}_{load}" for load in LOADS for dut in DUTS]
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        f"osdi {pdk}/{OSDI}/psp103.osdi\n"
-        f"osdi {pdk}/{OSDI}/psp103_nqs.osdi\n")
+    start_up(folder, pdk)
     # The bench includes the kit's spice and the baseline itself, through $PDK_ROOT and $ROOT.
     (folder / "hand.sp").write_text("\n".join([
         "* kit bench at tt in plain ngspice",

@@ -4,7 +4,7 @@ ubod-handshake is a cell library for IHP SG13G2 with the asynchronous cells that
 
 | Cell | Function | State |
 |---|---|---|
-| ub_c2_1 | Z = A B + Z (A + B) | drawn, DRC and LVS clean, LEF |
+| ub_c2_1 | Z = A B + Z (A + B) | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing |
 | ub_ac2p_1, ub_mutex2_1, ub_dc2_1, ub_dor2_1, ub_c2_2, ub_c2r_1, ub_c3_1, ub_ac2m_1, ub_hsctl_1 | see doc/cells | not built yet |
 
 What is not met or not built yet is listed in signoff/pending, one row each.
@@ -14,30 +14,41 @@ What is not met or not built yet is listed in signoff/pending, one row each.
 On a fresh machine two commands do everything:
 
 ```
-make        # installs the Python packages, draws the cells, writes LEF, extracts
+make        # installs the Python packages, draws the cells, writes LEF, extracts, characterises
 make test   # unit tests
 ```
 
-`make views` copies the generated LEF files over the committed ones in cells/, and signoff's rebuilt check holds the two equal. `make` installs what the build reads (the Python package with klayout and pytest from PyPI, and poppler-utils from Debian when pdftotext is missing). The project also needs these tools on the PATH, which it uses as installed:
+`make views` copies the generated LEF, Liberty and Verilog over the committed ones in cells/ and lib/, and signoff's rebuilt check holds the two equal. `make corners` also writes the cold corners' Liberty and signs them off. `make` installs what the build reads (the Python package with klayout and pytest from PyPI, and poppler-utils from Debian when pdftotext is missing). The project also needs these tools on the PATH, which it uses as installed:
 
 | Tool | Used for |
 |---|---|
 | signoff | the project's sign-off, and extraction for `make` |
 | KLayout, Magic, Netgen, ngspice | run by signoff for DRC, LVS, extraction and simulation |
 | the IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | rules, models, kit cells |
+| OpenSTA, Yosys, Icarus Verilog | run by signoff on the Liberty and Verilog views |
 
 ## Sign-off
 
-`signoff run signoff/ubod.toml` signs off the library at the three CI corners (tt_1p20V_27C, ss_1p08V_125C, ff_1p32V_125C), and `make corners` runs signoff/ubod_corners.toml at the cold ones. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on signoff/pending. The limits come from the specification in signoff/ubod.limits.toml and signoff/ubod_corners.limits.toml, which are locked copies.
+`signoff run signoff/ubod.toml` signs off the library at the three CI corners (tt_1p20V_27C, ss_1p08V_125C, ff_1p32V_125C), and `make corners` runs signoff/ubod_corners.toml at the cold ones. The latest `make corners` ended SIGNOFF OPEN. At the cold corners ub_c2_1 passes every layout, logic, Liberty and arcs item, and the kit bench's delay ratio misses as it does at the CI corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on signoff/pending. The limits come from the specification in signoff/ubod.limits.toml and signoff/ubod_corners.limits.toml, which are locked copies.
 
 ## Layout generator
 
 Each cell is drawn by the package ubod with klayout.db from one rule table, ubod/rules.toml, which holds every value we draw by under the kit's rule name and the geometry we measured on the kit's own cells. The cell's hand-written CDL in cells/NAME/ gives the devices and nets, and ubod/cells/NAME.py gives only placement and routing. The tests compare the rule table with the kit's KLayout deck and the layout rules document, and the measured geometry with the kit's GDS (`python3 -m ubod.kit` prints it).
 
+## Characterisation
+
+`python3 -m ubod.characterise liberty CELL... --corners ... --out build/lib` runs ngspice on the netlists that `signoff extract` writes, with the kit's models for each corner. For each cell and corner one deck holds every timed run, one after another with the sources and the load altered between them, and a second deck holds the leakage states. A pool of one worker a core runs the decks, each ngspice on one thread in its own folder under build/char. Inputs are straight ramps whose 20 to 80 percent part is the slew, delays are taken at 50 percent, and the index is 5 slews (18.6 to 2507 ps) by 5 loads (1 to 300 fF) from the kit's own grid. A missing netlist, an ngspice complaint, a missing or unreadable measure or an output that has not settled stops the run, and no Liberty is written. `python3 -m ubod.characterise verilog` then writes each cell's model with specify delays from the typical Liberty.
+
+The benches in benches/ are ngspice decks that signoff runs on the extracted netlists at every corner. The kit bench compares ub_c2_1 with the kit-cell loop it replaces, which tests/cases/kit/ub_c2_kit.spice builds from kit cells.
+
 | Path | Holds |
 |---|---|
 | ubod/ | rule table, generator, LEF writer, cell modules |
+| ubod/characterise/ | decks, ngspice pool, Liberty and Verilog writers |
+| ubod/benches/ | post-processing of the benches |
 | cells/NAME/ | CDL, LEF and Verilog of each cell |
+| lib/ | Liberty at each corner |
+| benches/ | SPICE benches for signoff |
 | signoff/ | the two signoff configurations, the locked limits, pending |
 | tests/ | unit tests, with cases/ for inputs written here |
 | studies/ | short simulations of the plan's open questions |
@@ -45,11 +56,15 @@ Each cell is drawn by the package ubod with klayout.db from one rule table, ubod
 
 ## CI time
 
-.ci/run installs, builds, tests and signs off, and prints signoff/pending. The plan's budget is 60 minutes on 2 cores. The times below are from the latest run of .ci/run on a fresh clone, held to 2 cores with taskset and started with an empty HOME. The install stage found the Python packages already installed. Installing them into an empty virtual environment from PyPI took 12 s more on this machine.
+.ci/run installs, builds, characterises, tests and signs off, and prints signoff/pending. The plan's budget is 60 minutes on 2 cores. The times below are from the latest run of .ci/run on a fresh clone, held to 2 cores with taskset and started with an empty HOME. The install stage found the Python packages already installed. Installing them into an empty virtual environment from PyPI took 12 s more on this machine.
 
 | Stage | Plan budget on 2 cores | Latest CI run |
 |---|---|---|
-| install | 3 min | 12 s |
+| install | 3 min | 11 s |
 | layout, LEF and extraction (ub_c2_1) | 2 min for ten cells | 4 s |
-| unit tests | | 6 s |
-| signoff (layout checks of ub_c2_1; no Liberty, bench, block or fault yet) | 34 min with benches, block and faults | 41 s |
+| characterisation (ub_c2_1 at three corners, with its extraction run again) | 15 min for ten cells | 57 s |
+| unit tests | | 20 s |
+| signoff (ub_c2_1 and the kit bench; no fault yet) | 26 min with benches and faults | 65 s |
+| block place and route | 8 min | not built yet |
+
+ub_c2_1 takes 140 timed runs a corner (4 arcs at 25 grid points and 8 input moves at 5 slews), about 0.16 s each, so its three corners cost about 70 s of one core. If every cell cost as much, ten cells would take about 6 minutes on 2 cores. The cells still to come have more arcs and more transistors, though. Counting each cell's runs from its function and weighting them by transistor count gives about 35 times ub_c2_1's work, or about 20 minutes on 2 cores, which is over the plan's 15 minutes. The three-input cells, ub_dor2_1 and ub_hsctl_1 make up most of it. The counts for ub_mutex2_1 and ub_hsctl_1 are guesses, since the characteriser does not yet handle cells with more than one output.
