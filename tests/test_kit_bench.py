@@ -1,4 +1,4 @@
-"""The kit bench's post-processing on written cases, and its ratios against a hand reading of one run."""
+"""The kit bench's post-processing on written cases, and its ratios against a second reading of one run's waveforms."""
 import os
 import re
 import shutil
@@ -113,7 +113,7 @@ def test_bad_lef_fails(text, message):
         kit.macro_area(text, "ub_c2_1", "case")
 
 
-# The deck in plain ngspice at tt, read by hand
+# The deck in plain ngspice at tt, its waveforms read again here
 
 def crossings(times, values, level, rising):
     found = []
@@ -133,7 +133,7 @@ def read_waves(path, names):
     return times, {name: [row[2 * index + 1] for row in rows] for index, name in enumerate(names)}
 
 
-def hand_delay_ratio(times, waves, half):
+def waveform_delay_ratio(times, waves, half):
     """Worst ours-over-kit delay from 50 percent crossings, arcs found by the order of input edges."""
     edges = {
         "a_rise": crossings(times, waves["a"], half, True)[0],
@@ -169,7 +169,7 @@ def integral(times, values, start, stop):
     return total
 
 
-def hand_energies(times, waves, vdd):
+def waveform_energies(times, waves, vdd):
     """{(dut, arc, load): supply energy of the arc's slot, less the load's C VDD^2 on a rising Z}."""
     found = {}
     for number, arc in enumerate(ARC_ORDER, start=1):
@@ -182,7 +182,7 @@ def hand_energies(times, waves, vdd):
 
 
 @pytest.fixture(scope="module")
-def hand_run(tmp_path_factory):
+def plain_run(tmp_path_factory):
     """The bench at tt in plain ngspice, with its waveforms and the post script's figures."""
     pdk = kit_root()
     folder = tmp_path_factory.mktemp("kit")
@@ -191,7 +191,7 @@ def hand_run(tmp_path_factory):
     currents = [f"{dut}_{load}" for load in LOADS for dut in DUTS]
     start_up(folder, pdk)
     # The bench includes the kit's spice and the baseline itself, through $PDK_ROOT and $ROOT.
-    (folder / "hand.sp").write_text("\n".join([
+    (folder / "plain.sp").write_text("\n".join([
         "* kit bench at tt in plain ngspice",
         f".lib {pdk}/{MODELS} mos_tt",
         f".param vdd={vdd}",
@@ -205,7 +205,7 @@ def hand_run(tmp_path_factory):
         "",
     ]))
     environment = dict(os.environ, ROOT=str(ROOT), OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, env=environment,
+    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, env=environment,
                          capture_output=True, text=True, timeout=300)
     log = run.stdout + run.stderr
     assert run.returncode == 0 and not re.search(r"error", log, re.I), log[-3000:]
@@ -223,22 +223,22 @@ def printed(text, name):
     return float(found.group(1))
 
 
-def test_delay_ratio_matches_hand_reading(hand_run):
-    vdd, times, waves, text = hand_run
-    by_hand = hand_delay_ratio(times, waves, vdd / 2)
-    assert printed(text, "ub_c2_1_delay_ratio") == pytest.approx(by_hand, rel=0.02)
+def test_delay_ratio_matches_waveform_reading(plain_run):
+    vdd, times, waves, text = plain_run
+    from_waves = waveform_delay_ratio(times, waves, vdd / 2)
+    assert printed(text, "ub_c2_1_delay_ratio") == pytest.approx(from_waves, rel=0.02)
 
 
-def test_energy_ratio_matches_hand_integration(hand_run):
-    vdd, times, waves, text = hand_run
-    energies = hand_energies(times, waves, vdd)
-    by_hand = max(energies["ours", arc, load] / energies["kit", arc, load] for arc in ARC_ORDER for load in LOADS)
-    assert printed(text, "ub_c2_1_energy_ratio") == pytest.approx(by_hand, rel=0.02)
+def test_energy_ratio_matches_waveform_integration(plain_run):
+    vdd, times, waves, text = plain_run
+    energies = waveform_energies(times, waves, vdd)
+    from_waves = max(energies["ours", arc, load] / energies["kit", arc, load] for arc in ARC_ORDER for load in LOADS)
+    assert printed(text, "ub_c2_1_energy_ratio") == pytest.approx(from_waves, rel=0.02)
 
 
-def test_heavy_rise_draws_the_load_energy(hand_run):
+def test_heavy_rise_draws_the_load_energy(plain_run):
     """A rising Z at 300 fF takes C VDD^2 from the supply, plus the cell's own few femtojoules."""
-    vdd, times, waves, _ = hand_run
+    vdd, times, waves, _ = plain_run
     start = LEAD + SLOT
     for dut in DUTS:
         supply = -vdd * integral(times, waves[f"i_{dut}_heavy"], start, start + SLOT)

@@ -36,7 +36,7 @@ A and B are 0.16 um wires, narrower than a Via1 pad, and the Z feedback wire run
 
 | View | File | Made by |
 |---|---|---|
-| schematic | cells/ub_c2_1/ub_c2_1.cdl | written by hand |
+| schematic | cells/ub_c2_1/ub_c2_1.cdl | source, not generated |
 | LEF | cells/ub_c2_1/ub_c2_1.lef | `make views`, from the drawn GDS |
 | Liberty | lib/ubod_CORNER.lib | `make views`, from ngspice on the extracted netlist |
 | Verilog | cells/ub_c2_1/ub_c2_1.v | `make views`, with specify delays from the tt_1p20V_27C Liberty |
