@@ -11,7 +11,10 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CORNERS := tt_1p20V_27C,ss_1p08V_125C,ff_1p32V_125C
 COLD := tt_1p20V_m40C,ss_1p08V_m40C,ff_1p32V_m40C
 
-.PHONY: all setup gds lef extract liberty verilog views test corners clean
+KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+BLOCK := block/ub_fifo4
+
+.PHONY: all setup gds lef extract liberty verilog views test icarus block corners clean
 
 all: setup gds lef extract liberty verilog
 
@@ -42,10 +45,23 @@ views: lef liberty verilog
 	for cell in $(CELLS); do cp build/lef/$$cell.lef build/verilog/$$cell.v cells/$$cell/; done
 	cp build/lib/ubod_*.lib lib/
 
-test: setup
+test: setup icarus
 	$(PYTHON) -m pytest -q tests
 
-corners: all
+# the FIFO on the cells' Verilog models; the run must end with a PASS line
+icarus:
+	mkdir -p build/icarus
+	iverilog -g2012 -gspecify -o build/icarus/ub_fifo4.vvp $(BLOCK)/tb_ub_fifo4.v $(BLOCK)/ub_fifo4.v \
+		$(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2> build/icarus/compile.txt
+	vvp -n build/icarus/ub_fifo4.vvp > build/icarus/ub_fifo4.txt
+	tail -1 build/icarus/ub_fifo4.txt
+	tail -1 build/icarus/ub_fifo4.txt | grep -q '^PASS '
+
+# place and route of the block in ORFS, with the results under build/block
+block: gds
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/$(BLOCK)/config.mk WORK_HOME=$(CURDIR)/build/block
+
+corners: all block
 	$(PYTHON) -m ubod.characterise liberty $(CELLS) --corners $(COLD) --out build/lib
 	$(SIGNOFF) run signoff/ubod_corners.toml
 

@@ -59,7 +59,7 @@ First review
      - Power-up without reset. The interim FIFO and the self-timed ring have no defined state, and a 7-stage ring can start with no token.
      - high
      - Interim FIFO from ub_c2r_1, ring links gated by kit and2 cells during reset with one stage forced to 1, and models that start at X.
-     - ub_c2_1's Verilog model starts at X. The Icarus run from X is not built yet and will cover the rest.
+     - The interim FIFO is built from ub_c2_1 with its inputs held low by kit and2 gates during reset, since ub_c2r_1 is not drawn yet. ``make icarus`` runs it from X through reset and passes 256 items in order (tests/test_fifo_icarus.py). The self-timed ring is not built yet.
    * - L4
      - Mutex handover, R1 released while R2 waits. The overlap reaches 0.36 V with 20 fF on G1 at tt.
      - medium

@@ -1,0 +1,21 @@
+# ub_fifo4: clockless, constrained at its ports
+current_design ub_fifo4
+
+# The block has no clock. A virtual clock gives the paths from port to port through the
+# controllers a budget, and nothing inside the block is launched or captured by it.
+create_clock -name handshake -period 4.0
+set_input_delay 1.0 -clock handshake [all_inputs]
+set_output_delay 1.0 -clock handshake [all_outputs]
+
+# port drive and load
+set_input_transition 0.1 [all_inputs]
+set_load 0.005 [all_outputs]
+
+# design rules
+set_max_transition 1.0 [current_design]
+set_max_capacitance 0.1 [current_design]
+
+# Each stage's acknowledge runs back into the previous stage's C-element, a loop between
+# stages that we leave to STA. It cuts the B to Z arcs of controllers 0 to 2 (six loops in
+# check_setup), which keeps every path from RIN and AOUT timed. A set_disable_timing on the
+# acknowledge inverters does not stop that cut, so the SDC has none.

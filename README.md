@@ -15,17 +15,18 @@ On a fresh machine two commands do everything:
 
 ```
 make        # installs the Python packages, draws the cells, writes LEF, extracts, characterises
-make test   # unit tests
+make test   # unit tests and the FIFO in Icarus
 ```
 
-`make views` copies the generated LEF, Liberty and Verilog over the committed ones in cells/ and lib/, and signoff's rebuilt check holds the two equal. `make corners` also writes the cold corners' Liberty and signs them off. `make` installs what the build reads (the Python package with klayout and pytest from PyPI, and poppler-utils from Debian when pdftotext is missing). The project also needs these tools on the PATH, which it uses as installed:
+`make views` copies the generated LEF, Liberty and Verilog over the committed ones in cells/ and lib/, and signoff's rebuilt check holds the two equal. `make corners` also writes the cold corners' Liberty and signs them off. `make block` places and routes the FIFO block in ORFS (block/ub_fifo4/README.md). `make` installs what the build reads (the Python package with klayout and pytest from PyPI, and poppler-utils from Debian when pdftotext is missing). The project also needs these tools on the PATH, which it uses as installed:
 
 | Tool | Used for |
 |---|---|
 | signoff | the project's sign-off, and extraction for `make` |
 | KLayout, Magic, Netgen, ngspice | run by signoff for DRC, LVS, extraction and simulation |
 | the IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | rules, models, kit cells |
-| OpenSTA, Yosys, Icarus Verilog | run by signoff on the Liberty and Verilog views |
+| OpenSTA, Yosys, Icarus Verilog | run by signoff on the Liberty and Verilog views, and Icarus by `make test` |
+| OpenROAD-flow-scripts in $FLOW_HOME | `make block` |
 
 ## Sign-off
 
@@ -48,6 +49,7 @@ The benches in benches/ are ngspice decks that signoff runs on the extracted net
 | ubod/benches/ | post-processing of the benches |
 | cells/NAME/ | CDL, LEF and Verilog of each cell |
 | lib/ | Liberty at each corner |
+| block/ub_fifo4/ | the block's structural Verilog, testbench, ORFS configuration and SDC |
 | benches/ | SPICE benches for signoff |
 | signoff/ | the two signoff configurations, the locked limits, pending |
 | tests/ | unit tests, with cases/ for inputs written here |

@@ -1,8 +1,45 @@
 # ub_fifo4
 
-Four-stage micropipeline FIFO with 8-bit banks of sg13g2_dlhq_1 and an arbitrated merge of two producers through ub_mutex2_1. Not built yet. This note holds the rules the block must meet when it is built, beyond the plan's description.
+The plan's block is a four-stage micropipeline FIFO with 8-bit banks of sg13g2_dlhq_1 and an arbitrated merge of two producers through ub_mutex2_1. Until ub_hsctl_1 and ub_mutex2_1 exist, it is built in its interim form from ub_c2_1 and kit gates, with one producer and one consumer.
 
-## Request against data
+## Interim design
+
+Each stage is the simple four-phase Muller pipeline controller: a ub_c2_1 whose inputs are the request from the left and the inverted acknowledge from the right. Its output is the request to the right and the acknowledge to the left, and the stage's bank is transparent while it is low. A four-stage pipeline of this kind holds two items.
+
+| Port | Direction | Function |
+|---|---|---|
+| RESET_B | input | active-low reset of every controller |
+| RIN, AIN | input, output | producer's request and acknowledge, four-phase |
+| DIN[7:0] | input | data, valid while RIN is high |
+| ROUT, AOUT | output, input | consumer's request and acknowledge, four-phase |
+| DOUT[7:0] | output | data, valid while ROUT is high |
+
+RESET_B low holds both inputs of every C-element low through sg13g2_and2_1 gates, so every controller starts at 0 and every bank open whatever the cells powered up in. The block has 52 cells: per stage two sg13g2_and2_1, two sg13g2_inv_1, one ub_c2_1 and eight sg13g2_dlhq_1.
+
+## Simulation
+
+`make icarus` (run by `make test`) compiles ub_fifo4.v and tb_ub_fifo4.v with the cells' Verilog models and the kit's, with specify delays on. The models start at X, so the run shows that the reset clears every controller. A producer and a consumer with random pauses from fixed seeds pass 256 items, and the consumer checks each against what was sent. The pace changes every 32 items so that the FIFO both fills and runs empty. The last line is PASS or FAIL with the reason. In the latest run the FIFO was full 94 times and empty 63 times, and all 256 items came out in order.
+
+Two planted faults under tests/faults/ show that the checker catches a wrong item. One swaps two data bits of stage 1's bank, and the other takes stage 2's acknowledge from its own output, which loses an item. Both are [[fault]] entries in signoff/ubod.toml, and tests/test_fifo_icarus.py applies them to a copy.
+
+## Place and route
+
+`make block` runs ORFS on the ihp-sg13g2 platform with config.mk and ub_fifo4.sdc, and leaves its results under build/block. Our LEF, Liberty and GDS are added to the kit's. Synthesis adds no buffers and placement buffers no ports, so the routed block holds the same 52 cells that Icarus ran. The block has no clock, so the SDC gives its ports a budget against a virtual clock, and CTS finds no clock net and goes on.
+
+| Result (latest `make block` on 2 threads) | Value |
+|---|---|
+| die | 97.2 by 97.2 um, core 61.9 by 60.5 um |
+| instances | 52 cells and 245 fill and decap cells |
+| detailed routing | 0 violations |
+| flow time | 186 s |
+
+signoff's routed check passes the block's GDS through the kit's DRC and LVS and finds ub_c2_1 as now drawn. Timing, antennas and density are not checked there. In OpenSTA at the typical corner the worst slack is 1.02 ns, from RIN to ROUT through the four controllers. Each stage's acknowledge feeds back into the previous stage's C-element, and STA cuts those six loops at the B to Z arcs of controllers 0 to 2.
+
+## Rules for the final block
+
+The rules below hold for the block with ub_hsctl_1 and the merge.
+
+### Request against data
 
 In an empty FIFO every latch is transparent. The request moves through two C-elements a stage, and the data through one dlhq D to Q delay and its route, with no matched delay between the two. The data must reach each bank, plus the dlhq's setup to GATE falling, before that stage's LT closes.
 
