@@ -62,11 +62,11 @@ The benches in benches/ are ngspice decks that signoff runs on the extracted net
 
 | Stage | Plan budget on 2 cores | Latest CI run |
 |---|---|---|
-| install | 3 min | 11 s |
-| layout, LEF and extraction (ub_c2_1) | 2 min for ten cells | 4 s |
-| characterisation (ub_c2_1 at three corners, with its extraction run again) | 15 min for ten cells | 57 s |
-| unit tests | | 20 s |
-| signoff (ub_c2_1 and the kit bench; no fault yet) | 26 min with benches and faults | 65 s |
-| block place and route | 8 min | not built yet |
+| install | 3 min | 10 s |
+| layout, LEF and extraction (ub_c2_1) | 2 min for ten cells | 3 s |
+| characterisation (ub_c2_1 at three corners, with its extraction run again) | 15 min for ten cells | 49 s |
+| unit tests and the FIFO in Icarus | | 22 s |
+| block place and route (ub_fifo4, 52 cells) | 8 min | 165 s |
+| signoff (ub_c2_1, the kit bench, the routed block and two faults) | 26 min with benches and faults | 86 s |
 
 ub_c2_1 takes 140 timed runs a corner (4 arcs at 25 grid points and 8 input moves at 5 slews), about 0.16 s each, so its three corners cost about 70 s of one core. If every cell cost as much, ten cells would take about 6 minutes on 2 cores. The cells still to come have more arcs and more transistors, though. Counting each cell's runs from its function and weighting them by transistor count gives about 35 times ub_c2_1's work, or about 20 minutes on 2 cores, which is over the plan's 15 minutes. The three-input cells, ub_dor2_1 and ub_hsctl_1 make up most of it. The counts for ub_mutex2_1 and ub_hsctl_1 are guesses, since the characteriser does not yet handle cells with more than one output.
