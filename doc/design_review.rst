@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library went through two reviews before the cells were built. Each row below gives the case that fails, how bad it is, what we changed in the plan, and the test or run that covers it. So far only ub_c2_1 is built. Where the part is not built yet the last column says so and names the run that will cover the row. The second review's cases were simulated on stand-in netlists in studies/second_review, and its README gives the decks, corners and figures.
+The plan of the library went through two reviews before the cells were built. Each row below gives the case that fails, how bad it is, what we changed in the plan, and the test or run that covers it. So far ub_c2_1 and ub_ac2p_1 are built. Where the part is not built yet the last column says so and names the run that will cover the row. The second review's cases were simulated on stand-in netlists in studies/second_review, and its README gives the decks, corners and figures.
 
 First review
 ------------
@@ -54,12 +54,12 @@ First review
      - A fault patched into the CDL alone is replayed on a stale GDS and extraction, so the keeper-deleted cell keeps its keeper.
      - high
      - Each patch changes the CDL and the cell module together, and its build redraws and extracts the cell.
-     - Not built yet. The faults check will cover it with the first patch.
+     - ac2p_plus_swap changes cells/ub_ac2p_1/ub_ac2p_1.cdl and ubod/cells/ub_ac2p_1.py together, and its build (``make gds lef extract``) redraws and extracts the cell. signoff's faults check replays it in CI and the logic check fails it. dc2_keeper_deleted is not built yet.
    * - L3
      - Power-up without reset. The interim FIFO and the self-timed ring have no defined state, and a 7-stage ring can start with no token.
      - high
      - Interim FIFO from ub_c2r_1, ring links gated by kit and2 cells during reset with one stage forced to 1, and models that start at X.
-     - The interim FIFO is built from ub_c2_1 with its inputs held low by kit and2 gates during reset, since ub_c2r_1 is not drawn yet. ``make icarus`` runs it from X through reset and passes 256 items in order (tests/test_fifo_icarus.py). The self-timed ring is not built yet.
+     - The interim FIFO is built from ub_c2_1 with its inputs held low by kit and2 gates during reset, since ub_c2r_1 is not drawn yet. ``make icarus`` runs it from X through reset and passes 256 items in order (tests/test_fifo_icarus.py). The self-timed ring beside it, ub_ac2p_1 and two ub_c2_1, starts from 1, 0, 0 after reset and keeps its token count over more than 5,000 cycles in the same run. The planted fault ring_start_dropped, which holds the first stage low in reset, fails it.
    * - L4
      - Mutex handover, R1 released while R2 waits. The overlap reaches 0.36 V with 20 fF on G1 at tt.
      - medium

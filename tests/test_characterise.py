@@ -32,6 +32,13 @@ def test_statetable():
     assert C2.statetable() == [(("L", "L"), "L"), (("L", "H"), "N"), (("H", "L"), "N"), (("H", "H"), "H")]
 
 
+def test_plus_element_arcs():
+    plus = cells.cell("ub_ac2p_1")
+    arcs = {(event.pin, event.edge, event.side) for event in plus.arcs()}
+    assert arcs == {("A", 1, "P"), ("A", 0, "P"), ("A", 0, "!P"), ("P", 1, "A")}
+    assert plus.statetable() == [(("L", "L"), "L"), (("L", "H"), "L"), (("H", "L"), "N"), (("H", "H"), "H")]
+
+
 def test_oscillating_cell_fails():
     ring = cells.Cell("ring", ("A",), "Z", lambda levels: 1 - levels["Z"], "!state", "ring")
     with pytest.raises(cells.CellError):
@@ -262,11 +269,29 @@ def test_specify_picks_rise_from_rise_and_fall_from_fall(tmp_path):
     assert delays == {"A": (11.0, 111.0), "B": (11.0, 111.0)}
 
 
-def test_specify_without_fall_fails(tmp_path):
+def test_specify_one_edge_input_takes_it_both_ways(tmp_path):
     path = tmp_path / "half.lib"
-    path.write_text('library (half) {\n cell (ub_c2_1) {\n  pin (Z) {\n   timing () {\n    related_pin : "A";\n'
+    path.write_text('library (half) {\n cell (ub_c2_1) {\n  pin (Z) {\n'
+                    + "".join(f'   timing () {{\n    related_pin : "{pin}";\n    cell_rise (t) {{ values ({grid(0)}); }}\n   }}\n'
+                              for pin in ("A", "B"))
+                    + '  }\n }\n}\n')
+    assert verilog.path_delays(liberty.read(path), C2) == {"A": (11.0, 11.0), "B": (11.0, 11.0)}
+
+
+@pytest.mark.parametrize("offsets", [(200, 100), (100, 200)])
+def test_specify_takes_the_slowest_side_state(tmp_path, offsets):
+    path = tmp_path / "sides.lib"
+    arcs = "".join(f'   timing () {{\n    related_pin : "{pin}";\n    cell_fall (t) {{ values ({grid(offset)}); }}\n   }}\n'
+                   for offset in offsets for pin in ("A", "B"))
+    path.write_text("library (sides) {\n cell (ub_c2_1) {\n  pin (Z) {\n" + arcs + "  }\n }\n}\n")
+    assert verilog.path_delays(liberty.read(path), C2)["A"] == (211.0, 211.0)
+
+
+def test_specify_without_delay_fails(tmp_path):
+    path = tmp_path / "none.lib"
+    path.write_text('library (none) {\n cell (ub_c2_1) {\n  pin (Z) {\n   timing () {\n    related_pin : "A";\n'
                     '    cell_rise (t) { values ("1, 2", "3, 4"); }\n   }\n  }\n }\n}\n')
-    with pytest.raises(verilog.VerilogError, match="lacks"):
+    with pytest.raises(verilog.VerilogError, match="no delay from B"):
         verilog.path_delays(liberty.read(path), C2)
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-FAULTS = ("fifo_bits_swapped", "fifo_item_dropped")
+# each planted fault with the part of the FAIL line that names its catch
+FAULTS = {"fifo_bits_swapped": " sent ", "fifo_item_dropped": " sent ", "ring_start_dropped": "the ring is 000"}
 
 
 def last_line(output):
@@ -107,7 +108,7 @@ def test_clean_copy_passes(tmp_path):
     assert last_line(output) == "PASS ub_fifo4: 256 items in order"
 
 
-@pytest.mark.parametrize("fault", FAULTS)
+@pytest.mark.parametrize("fault", sorted(FAULTS))
 def test_fault_fails(tmp_path, fault):
     kit = kit_verilog()
     copy_project(tmp_path)
@@ -117,5 +118,5 @@ def test_fault_fails(tmp_path, fault):
     output = simulate(tmp_path, kit)
     assert failed(output), output[-2000:]
 
-    # both faults come out as a wrong item, not as a stall or an X
-    assert " sent " in last_line(output)
+    # a wrong item or a dead ring, not some other failure
+    assert FAULTS[fault] in last_line(output)

@@ -4,8 +4,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from table_edits import shifted_table
 from ubod import layout, netlist, rules
-from ubod.cells import ub_c2_1
+from ubod.cells import ub_ac2p_1, ub_c2_1
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -13,6 +14,16 @@ ROOT = Path(__file__).resolve().parent.parent
 @pytest.fixture(scope="module")
 def schematic():
     return netlist.read(ROOT / "cells/ub_c2_1/ub_c2_1.cdl", "ub_c2_1")
+
+
+@pytest.fixture(scope="module")
+def asymmetric():
+    return netlist.read(ROOT / "cells/ub_ac2p_1/ub_ac2p_1.cdl", "ub_ac2p_1")
+
+
+def altered(schematic, names, **fields):
+    devices = {name: dataclasses.replace(schematic.device(name), **fields) for name in names}
+    return dataclasses.replace(schematic, devices={**schematic.devices, **devices})
 
 
 def region(drawing, name):
@@ -57,3 +68,40 @@ def test_gate_length_other_than_drawn_fails(schematic):
     changed = dataclasses.replace(schematic, devices={**schematic.devices, "MN1": device})
     with pytest.raises(layout.LayoutError):
         ub_c2_1.build(changed)
+
+
+def test_ub_ac2p_1_frame(asymmetric):
+    drawing = ub_ac2p_1.build(asymmetric)
+    boundary = region(drawing, "prBoundary").bbox()
+    assert (boundary.width(), boundary.height()) == (2880, 3780)
+    gates = region(drawing, "GatPoly") & region(drawing, "Activ")
+    assert gates.count() == 8
+    assert drawing.chain(ub_ac2p_1.NMOS, "N1") == ["N1", "Z_N", "N1", "VSS", "Z"]
+    assert drawing.chain(ub_ac2p_1.PMOS, "VDD") == ["VDD", "P1", "Z_N", "VDD", "Z"]
+
+
+def test_ub_ac2p_1_column_of_two_gates_fails(asymmetric):
+    with pytest.raises(layout.LayoutError, match="share a column"):
+        ub_ac2p_1.build(altered(asymmetric, ["MP2"], gate="A"))
+
+
+def test_ub_ac2p_1_row_of_two_widths_fails(asymmetric):
+    with pytest.raises(layout.LayoutError, match="differ in width"):
+        ub_ac2p_1.build(altered(asymmetric, ["MN2"], width=0.7))
+
+
+def test_ub_ac2p_1_pmos_past_psd_fails(asymmetric):
+    with pytest.raises(layout.LayoutError, match="pSD"):
+        ub_ac2p_1.build(altered(asymmetric, ub_ac2p_1.PMOS, width=1.07))
+
+
+def test_ub_ac2p_1_narrow_nmos_fails(asymmetric):
+    with pytest.raises(layout.LayoutError, match="too narrow"):
+        ub_ac2p_1.build(altered(asymmetric, ub_ac2p_1.NMOS, width=0.63))
+
+
+def test_ub_ac2p_1_short_via_landing_fails(asymmetric, tmp_path):
+    # A and P run clear of Z for 0.50 um, the Via1 pad that V1.c1 + 0.105 asks for
+    ub_ac2p_1.build(asymmetric, rules.load(shifted_table(tmp_path, "V1.c1", 0.105)))
+    with pytest.raises(layout.LayoutError, match="Via1"):
+        ub_ac2p_1.build(asymmetric, rules.load(shifted_table(tmp_path, "V1.c1", 0.11)))

@@ -1,4 +1,6 @@
 """Row-cell drawing on the kit's layers with klayout.db, from the rule table."""
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from . import rules as rule_table
@@ -8,6 +10,25 @@ DBU = 0.001
 
 class LayoutError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Rows:
+    """Heights of the two device rows, their contact rows and the three tracks between them, in um."""
+
+    n_bottom: float
+    n_top: float
+    n_low: float
+    n_high: float
+    tracks: tuple  # lower, middle, upper
+    p_bottom: float
+    p_top: float
+    p_low: float
+    p_high: float
+
+    @property
+    def p_mid(self):
+        return (self.p_low + self.p_high) / 2
 
 
 class Drawing:
@@ -109,6 +130,39 @@ class Drawing:
             else:
                 self.box("Activ", left, top - device.width, right, top)
 
+    def columns(self, nmos, pmos):
+        """Each NMOS shares its gate column with the PMOS below it in the list, so both need one gate net."""
+        for n_name, p_name in zip(nmos, pmos):
+            if self.schematic.device(n_name).gate != self.schematic.device(p_name).gate:
+                raise LayoutError(f"{self.name}: {n_name} and {p_name} share a column but not a gate")
+
+    def rows(self, width_n, width_p):
+        """NMOS row on the pSD edge, three Metal1 tracks, PMOS row under the pSD's top, bottom up."""
+        r = self.rules
+        contact = r["Cnt.a"]
+        half = contact / 2
+        pitch = contact + r["M1.b"]
+        n_bottom = r["psd_tap_half"] + r["pSD.j"]
+        n_top = n_bottom + width_n
+        lower = n_top + r["Cnt.e"] + half
+        tracks = (lower, lower + pitch, lower + 2 * pitch)
+        p_bottom = tracks[-1] + half + r["Cnt.e"]
+        p_top = p_bottom + width_p
+        found = Rows(n_bottom, n_top, n_bottom + r["Cnt.c"] + half, n_top - r["Cnt.c"] - half, tracks,
+                     p_bottom, p_top, p_bottom + r["Cnt.c"] + half, p_top - r["Cnt.c"] - half)
+        if p_top > r["psd_top"] - r["pSD.i"] + 1e-9:
+            raise LayoutError(f"{self.name}: PMOS row reaches past the pSD enclosure of its gates")
+        if found.n_high - found.n_low < pitch - 1e-9:
+            raise LayoutError(f"{self.name}: NMOS row too narrow for a row wire to pass a contact")
+        return found
+
+    def diffusion_columns(self, gates):
+        """Contact columns at both ends of the row and midway between gates."""
+        r = self.rules
+        outer = r["Gat.a"] / 2 + r["Cnt.f"] + r["Cnt.a"] / 2
+        middle = [(left + right) / 2 for left, right in zip(gates, gates[1:])]
+        return [gates[0] - outer, *middle, gates[-1] + outer]
+
     def gate(self, x, y1, y2):
         half = self.rules["Gat.a"] / 2
         self.box("GatPoly", x - half, y1, x + half, y2)
@@ -120,6 +174,13 @@ class Drawing:
         if metal:
             cap = self.rules["M1.c1"]
             self.metal1(net, x - half - cap, y - half, x + half + cap, y + half)
+
+    def rail_strap(self, net, x, y, rail_y):
+        """A diffusion contact at (x, y) strapped in Metal1 to the rail at rail_y."""
+        half, cap = self.rules["Cnt.a"] / 2, self.rules["M1.c1"]
+        self.contact(net, x, y, metal=False)
+        low, high = sorted((rail_y, y + (half if rail_y < y else -half)))
+        self.metal1(net, x - half - cap, low, x + half + cap, high)
 
     def poly_contact(self, net, y, pad_left):
         """Contact on a GatPoly pad whose left edge is pad_left; the pad is Cnt.d around the contact."""

@@ -9,8 +9,9 @@ export VERILOG_FILES = $(BLOCK_DIR)/ub_fifo4.v
 export SDC_FILE = $(BLOCK_DIR)/ub_fifo4.sdc
 
 # our cells
-export ADDITIONAL_LEFS = $(LIBRARY_ROOT)/cells/ub_c2_1/ub_c2_1.lef
-export ADDITIONAL_GDS = $(LIBRARY_ROOT)/build/gds/ub_c2_1.gds
+UBOD_CELLS = ub_c2_1 ub_ac2p_1
+export ADDITIONAL_LEFS = $(foreach cell,$(UBOD_CELLS),$(LIBRARY_ROOT)/cells/$(cell)/$(cell).lef)
+export ADDITIONAL_GDS = $(foreach cell,$(UBOD_CELLS),$(LIBRARY_ROOT)/build/gds/$(cell).gds)
 
 # The platform builds LIB_FILES from its typ list alone and never reads ADDITIONAL_LIBS,
 # so our Liberty goes into the typ, slow and fast lists at the kit's matching corners.
@@ -18,14 +19,14 @@ export ADDITIONAL_TYP_LIBS = $(LIBRARY_ROOT)/lib/ubod_tt_1p20V_27C.lib
 export ADDITIONAL_SLOW_LIBS = $(LIBRARY_ROOT)/lib/ubod_ss_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(LIBRARY_ROOT)/lib/ubod_ff_1p32V_m40C.lib
 
-# 52 cells of about 1160 um2. At 35% the core is too short for the kit's
+# 65 cells of about 1280 um2. At 35% the core is too short for the kit's
 # TopMetal2 straps (PDN-0185).
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60
 
 # The netlist is already made of the kit's cells and ours, and goes to placement as written.
 # Yosys would put a buffer between each latch and its DOUT port, and placement would buffer
-# every port, so both are off and the routed block holds the 52 cells that the testbench ran.
+# every port, so both are off and the routed block holds the cells that the testbench ran.
 export SYNTH_INSBUF = 0
 export DONT_BUFFER_PORTS = 1
 

@@ -1,4 +1,4 @@
-// tb_ub_fifo4: random producer and consumer around ub_fifo4 on the cells' models
+// tb_ub_fifo4: random producer and consumer around ub_fifo4, and its ring, on the cells' models
 `timescale 1ns / 1ps
 module tb_ub_fifo4;
   localparam ITEMS = 256;
@@ -20,13 +20,18 @@ module tb_ub_fifo4;
   reg RIN = 1'b0;
   reg AOUT = 1'b0;
   reg [7:0] DIN = 8'bx;
-  wire AIN, ROUT;
+  wire AIN, ROUT, RING;
   wire [7:0] DOUT;
 
   ub_fifo4 dut (
     .RESET_B(RESET_B), .RIN(RIN), .AIN(AIN), .DIN(DIN),
-    .ROUT(ROUT), .AOUT(AOUT), .DOUT(DOUT)
+    .ROUT(ROUT), .AOUT(AOUT), .DOUT(DOUT), .RING(RING)
   );
+
+  // the self-timed ring starts from 1, 0, 0 and keeps two neighbours that differ
+  localparam RING_START = 3'b001;
+  localparam RING_TOKENS = 2;
+  localparam RING_CYCLES = 1000;
 
   reg [7:0] items [0:ITEMS-1];
   integer data_seed = 32'h5eed_0d47;
@@ -38,6 +43,7 @@ module tb_ub_fifo4;
   integer most_held = 0;
   integer full_count = 0;
   integer empty_count = 0;
+  integer ring_cycles = 0;
   reg released = 1'b0;
   reg over = 1'b0;
 
@@ -95,6 +101,8 @@ module tb_ub_fifo4;
     #(RESET_NS);
     if (dut.control !== {STAGES{1'b0}} || AIN !== 1'b0 || ROUT !== 1'b0)
       fail($sformatf("after reset controllers %b, AIN %b, ROUT %b", dut.control, AIN, ROUT));
+    if (dut.ring !== RING_START)
+      fail($sformatf("after reset the ring is %b, not %b", dut.ring, RING_START));
     RESET_B = 1'b1;
     #(RESET_NS);
     if (dut.control !== {STAGES{1'b0}} || AIN !== 1'b0 || ROUT !== 1'b0)
@@ -158,6 +166,9 @@ module tb_ub_fifo4;
       fail("the FIFO never filled");
     if (empty_count == 0)
       fail("the FIFO never ran empty");
+    if (ring_cycles < RING_CYCLES)
+      fail($sformatf("the ring ran %0d cycles, fewer than %0d", ring_cycles, RING_CYCLES));
+    $display("ring %0d cycles with %0d tokens", ring_cycles, RING_TOKENS);
     $display("full %0d times, empty %0d times, most items held %0d", full_count, empty_count, most_held);
     finish_with($sformatf("PASS ub_fifo4: %0d items in order", taken));
   end
@@ -184,6 +195,27 @@ module tb_ub_fifo4;
   always @(AIN or ROUT)
     if (released && ($isunknown(AIN) || $isunknown(ROUT)))
       fail($sformatf("AIN %b, ROUT %b", AIN, ROUT));
+
+  // ring: no X, a steady token count, and its cycles counted on RING
+  function automatic integer tokens(input [2:0] stages);
+    integer stage;
+    tokens = 0;
+    for (stage = 0; stage < 3; stage = stage + 1)
+      if (stages[stage] !== stages[(stage + 2) % 3])
+        tokens = tokens + 1;
+  endfunction
+
+  always @(dut.ring)
+    if (released) begin
+      if ($isunknown(dut.ring))
+        fail($sformatf("the ring is %b", dut.ring));
+      else if (tokens(dut.ring) != RING_TOKENS)
+        fail($sformatf("the ring is %b, with %0d tokens", dut.ring, tokens(dut.ring)));
+    end
+
+  always @(posedge RING)
+    if (released)
+      ring_cycles = ring_cycles + 1;
 
   // Bounded in simulated time: each window must see an item taken.
   initial begin : watchdog

@@ -15,7 +15,7 @@ set_load 0.005 [all_outputs]
 set_max_transition 1.0 [current_design]
 set_max_capacitance 0.1 [current_design]
 
-# Each stage's acknowledge runs back into the previous stage's C-element, a loop between
-# stages that we leave to STA. It cuts the B to Z arcs of controllers 0 to 2 (six loops in
-# check_setup), which keeps every path from RIN and AOUT timed. A set_disable_timing on the
-# acknowledge inverters does not stop that cut, so the SDC has none.
+# Each stage's acknowledge runs back into the previous stage's C-element, and the ring closes
+# on itself: 11 loops through our cells' arcs, which we leave to STA. For the FIFO it cuts the
+# B to Z arcs of controllers 0 to 2, which keeps every path from RIN and AOUT timed. A
+# set_disable_timing on the acknowledge inverters does not stop that cut, so the SDC has none.

@@ -5,6 +5,11 @@
 // acknowledge to the left, and while it is low the stage's sg13g2_dlhq_1 bank is transparent.
 // RESET_B low holds both inputs of every C-element low through kit and2 gates, so every
 // controller starts at 0 and every bank open, whatever the cells powered up in.
+//
+// Beside the FIFO a three-stage self-timed ring runs freely after reset and shows its speed on
+// RING. Its first stage is ub_ac2p_1, the others ub_c2_1. During reset the first stage's inputs
+// are forced high and the others' held low, so the ring always starts from 1, 0, 0 with the same
+// token count.
 module ub_fifo4 (
   input  wire       RESET_B,
   input  wire       RIN,
@@ -12,7 +17,8 @@ module ub_fifo4 (
   input  wire [7:0] DIN,
   output wire       ROUT,
   input  wire       AOUT,
-  output wire [7:0] DOUT
+  output wire [7:0] DOUT,
+  output wire       RING
 );
   localparam STAGES = 4;
 
@@ -51,4 +57,30 @@ module ub_fifo4 (
       end
     end
   endgenerate
+
+  // self-timed ring: stage k takes the request of stage k - 1 and the inverted output of stage k + 1
+  wire [2:0] ring;
+  wire [2:0] ring_inverted;
+  wire resetting;
+  wire first_plus, first_enable, second_request, second_enable, third_request, third_enable;
+
+  assign RING = ring[0];
+
+  sg13g2_inv_1 reset_invert (.Y(resetting), .A(RESET_B));
+  sg13g2_inv_1 ring_invert_0 (.Y(ring_inverted[0]), .A(ring[0]));
+  sg13g2_inv_1 ring_invert_1 (.Y(ring_inverted[1]), .A(ring[1]));
+  sg13g2_inv_1 ring_invert_2 (.Y(ring_inverted[2]), .A(ring[2]));
+
+  // The plus input P takes the request and A the acknowledge, since A alone clears Z.
+  sg13g2_or2_1 force_plus (.X(first_plus), .A(resetting), .B(ring[2]));
+  sg13g2_or2_1 force_enable (.X(first_enable), .A(resetting), .B(ring_inverted[1]));
+  ub_ac2p_1 ring_stage_0 (.A(first_enable), .P(first_plus), .Z(ring[0]));
+
+  sg13g2_and2_1 hold_request_1 (.X(second_request), .A(RESET_B), .B(ring[0]));
+  sg13g2_and2_1 hold_enable_1 (.X(second_enable), .A(RESET_B), .B(ring_inverted[2]));
+  ub_c2_1 ring_stage_1 (.A(second_request), .B(second_enable), .Z(ring[1]));
+
+  sg13g2_and2_1 hold_request_2 (.X(third_request), .A(RESET_B), .B(ring[1]));
+  sg13g2_and2_1 hold_enable_2 (.X(third_enable), .A(RESET_B), .B(ring_inverted[0]));
+  ub_c2_1 ring_stage_2 (.A(third_request), .B(third_enable), .Z(ring[2]));
 endmodule

@@ -1,5 +1,5 @@
 """ub_c2_1: placement and routing of the two-input C-element, 8 sites."""
-from ..layout import Drawing, LayoutError
+from ..layout import Drawing
 
 SITES = 8
 
@@ -17,9 +17,7 @@ def build(schematic, rules=None):
 
     n_nets = cell.chain(NMOS, NMOS_START)
     p_nets = cell.chain(PMOS, PMOS_START)
-    for n_name, p_name in zip(NMOS, PMOS):
-        if schematic.device(n_name).gate != schematic.device(p_name).gate:
-            raise LayoutError(f"ub_c2_1: {n_name} and {p_name} share a column but not a gate")
+    cell.columns(NMOS, PMOS)
 
     contact = r["Cnt.a"]
     half = contact / 2
@@ -29,23 +27,10 @@ def build(schematic, rules=None):
     width_n = schematic.device(NMOS[0]).width
     width_p = schematic.device(PMOS[0]).width
 
-    # rows and tracks, bottom up
-    n_bottom = r["psd_tap_half"] + r["pSD.j"]
-    n_top = n_bottom + width_n
-    n_low = n_bottom + r["Cnt.c"] + half
-    n_high = n_top - r["Cnt.c"] - half
-    track_a = n_top + r["Cnt.e"] + half
-    track_z = track_a + contact + r["M1.b"]
-    track_b = track_z + contact + r["M1.b"]
-    p_bottom = track_b + half + r["Cnt.e"]
-    p_top = p_bottom + width_p
-    p_low = p_bottom + r["Cnt.c"] + half
-    p_high = p_top - r["Cnt.c"] - half
-    p_mid = (p_low + p_high) / 2
-    if p_top > r["psd_top"] - r["pSD.i"] + 1e-9:
-        raise LayoutError("ub_c2_1: PMOS row reaches past the pSD enclosure of its gates")
-    if n_high - n_low < contact + r["M1.b"] - 1e-9:
-        raise LayoutError("ub_c2_1: NMOS row too narrow for a rail strap under a row wire")
+    rows = cell.rows(width_n, width_p)
+    n_bottom, n_low, n_high = rows.n_bottom, rows.n_low, rows.n_high
+    p_top, p_low, p_high, p_mid = rows.p_top, rows.p_low, rows.p_high, rows.p_mid
+    track_a, track_z, track_b = rows.tracks
 
     # gate columns; the inverter gate sits wide of MN1 to leave room for the Z_N strip
     contacted = r["Gat.a"] + 2 * r["Cnt.f"] + contact
@@ -66,22 +51,12 @@ def build(schematic, rules=None):
     for x in gates:
         cell.gate(x, n_bottom - r["Gat.c"], p_top + r["Gat.c"])
 
-    # diffusion contact columns: the ends, and midway between contacted gates
-    diffusion = [gates[0] - gate_half - r["Cnt.f"] - half]
-    for first, second in zip(gates, gates[1:]):
-        diffusion.append((first + second) / 2)
-    diffusion.append(gates[-1] + gate_half + r["Cnt.f"] + half)
-    d0, d1, d2, d3, _, d5, d6 = diffusion
-
-    def rail_strap(net, x, y, rail_y):
-        cell.contact(net, x, y, metal=False)
-        low, high = sorted((rail_y, y + (half if rail_y < y else -half)))
-        cell.metal1(net, x - half - cap, low, x + half + cap, high)
+    d0, d1, d2, d3, _, d5, d6 = cell.diffusion_columns(gates)
 
     # supply straps
     for x in (d1, d5):
-        rail_strap(n_nets[1], x, n_low, 0)
-        rail_strap(p_nets[1], x, p_high, cell.height)
+        cell.rail_strap(n_nets[1], x, n_low, 0)
+        cell.rail_strap(p_nets[1], x, p_high, cell.height)
 
     # N2 and P2 along the rows, under and over the gate pads
     for net, y in ((n_nets[0], n_high), (p_nets[0], p_low)):

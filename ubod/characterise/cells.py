@@ -120,7 +120,13 @@ def c_element(name, inputs):
                 ("z_n",))
 
 
-CELLS = {cell.name: cell for cell in [c_element("ub_c2_1", ("A", "B"))]}
+def plus_element(name):
+    """Z = A (P + Z): P takes part in Z's rise only."""
+    return Cell(name, ("A", "P"), "Z", lambda levels: int(levels["A"] and (levels["P"] or levels["Z"])),
+                "A & (P | state)", "asymmetric C-element, Z = A (P + Z), P acting on the rising edge only", ("z_n",))
+
+
+CELLS = {cell.name: cell for cell in [c_element("ub_c2_1", ("A", "B")), plus_element("ub_ac2p_1")]}
 
 
 def cell(name):

@@ -12,7 +12,11 @@ class VerilogError(Exception):
 
 
 def path_delays(library, cell):
-    """{related pin: (rise ns, fall ns)} at the chosen grid point, each from the arc whose when allows the edge."""
+    """{related pin: (rise ns, fall ns)} at the chosen grid point, the slowest over the arcs' side states.
+
+    An input that moves Z one way only, as P of ub_ac2p_1, gets that delay for both edges, since the
+    other edge never follows from it.
+    """
     groups = [group for group in library.all("cell") if group.name == cell.name]
     if len(groups) != 1:
         raise VerilogError(f"the Liberty has {len(groups)} cells named {cell.name}")
@@ -24,12 +28,15 @@ def path_delays(library, cell):
         related = timing.attributes.get("related_pin")
         for kind, at in (("cell_rise", 0), ("cell_fall", 1)):
             for table in timing.all(kind):
-                rows = liberty.values(table)
-                found.setdefault(related, [None, None])[at] = rows[SLEW_AT][LOAD_AT]
-    missing = [pin for pin in cell.inputs if None in found.get(pin, [None])]
-    if missing:
-        raise VerilogError(f"{cell.name}: the Liberty lacks a rise or fall delay from {', '.join(missing)}")
-    return {pin: tuple(found[pin]) for pin in cell.inputs}
+                found.setdefault(related, ([], []))[at].append(liberty.values(table)[SLEW_AT][LOAD_AT])
+    delays = {}
+    for pin in cell.inputs:
+        rises, falls = found.get(pin, ([], []))
+        if not rises and not falls:
+            raise VerilogError(f"{cell.name}: the Liberty has no delay from {pin}")
+        rise, fall = max(rises or falls), max(falls or rises)
+        delays[pin] = (rise, fall)
+    return delays
 
 
 def model(cell, library, corner_name):

@@ -5,7 +5,8 @@ ubod-handshake is a cell library for IHP SG13G2 with the asynchronous cells that
 | Cell | Function | State |
 |---|---|---|
 | ub_c2_1 | Z = A B + Z (A + B) | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing |
-| ub_ac2p_1, ub_mutex2_1, ub_dc2_1, ub_dor2_1, ub_c2_2, ub_c2r_1, ub_c3_1, ub_ac2m_1, ub_hsctl_1 | see doc/cells | not built yet |
+| ub_ac2p_1 | Z = A (P + Z) | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing |
+| ub_mutex2_1, ub_dc2_1, ub_dor2_1, ub_c2_2, ub_c2r_1, ub_c3_1, ub_ac2m_1, ub_hsctl_1 | see doc/cells | not built yet |
 
 What is not met or not built yet is listed in signoff/pending, one row each.
 

@@ -1,0 +1,61 @@
+# ub_ac2p_1
+
+Asymmetric C-element, drive 1. Z rises once A and P are both high, falls as soon as A falls, and holds while A is high and P is low. P takes part in the rising edge only.
+
+| Port | Direction | Function |
+|---|---|---|
+| A | input | data input, both edges |
+| P | input | plus input, rising edge of Z only |
+| Z | output | Z = A (P + Z) |
+| VDD, VSS | supply | rails, shared with the kit's rows |
+
+## Circuit
+
+The cell is a complementary gate on the internal node Z_N with Z fed back, followed by an output inverter, eight transistors in all (cells/ub_ac2p_1/ub_ac2p_1.cdl). The pull-down of Z_N is A in series with P and Z in parallel, and the pull-up is A's PMOS in parallel with the series pair of P and Z. As in ub_c2_1 no node is fought by a keeper.
+
+## Sizes
+
+| Devices | W (um) | L (um) |
+|---|---|---|
+| NMOS, MN1 to MN4 | 0.64 | 0.13 |
+| PMOS, MP1 to MP4 | 1.06 | 0.13 |
+
+The widths follow ub_c2_1 for the same reason: three input tracks between the rows leave 1.70 um for both rows. The output inverter has the same strength as ub_c2_1's.
+
+## Layout
+
+The cell is 6 sites wide (2.88 by 3.78 um, 10.886 um2 in the latest signoff run). Each row is one diffusion with the gate columns Z, P, A and Z_N. The NMOS row runs N1, Z_N, N1, VSS, Z and the PMOS row VDD, P1, Z_N, VDD, Z, so N1 joins its two columns along the NMOS row. Z_N reaches the inverter's gate through a poly strip contacted from a pad on each side of the middle track, and Z runs back from its strap to the Z gate on the middle track. Four contacted gate pitches and the 0.11 um that pSD needs at each side make the Activ 2.56 um long, which does not fit in 5 sites.
+
+A runs on the lower track and P on the upper one, each 0.18 um from the Z wire along most of its length. A router can land a Via1 on them only left of the Z wire, over 0.50 um from x = 0.09 um, and the cell module refuses a window shorter than a Via1 pad.
+
+## Views
+
+| View | File | Made by |
+|---|---|---|
+| schematic | cells/ub_ac2p_1/ub_ac2p_1.cdl | source, not generated |
+| LEF | cells/ub_ac2p_1/ub_ac2p_1.lef | `make views`, from the drawn GDS |
+| Liberty | lib/ubod_CORNER.lib | `make views`, from ngspice on the extracted netlist |
+| Verilog | cells/ub_ac2p_1/ub_ac2p_1.v | `make views`, with specify delays from the tt_1p20V_27C Liberty |
+
+The Liberty's statetable holds Z at A = 1, P = 0, and forces it low at A = 0. A has a rising arc when P is high and a falling arc in each of the two side states of P, and P has its rising arc when A is high.
+
+## Timing and power
+
+From the committed Liberty files, at 174 ps input slew and 39 fF load.
+
+| Corner | A to Z rise | A to Z fall, P high | A to Z fall, P low | P to Z rise | Pin capacitance A, P | Mean leakage |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 256 ps | 228 ps | 234 ps | 249 ps | 3.01, 2.15 fF | 0.16 nW |
+| ss_1p08V_125C | 380 ps | 341 ps | 350 ps | 365 ps | 2.91, 2.09 fF | 0.73 nW |
+| ff_1p32V_125C | 182 ps | 169 ps | 174 ps | 183 ps | 3.12, 2.20 fF | 32.4 nW |
+| tt_1p20V_m40C | 255 ps | 226 ps | 232 ps | 246 ps | 3.02, 2.16 fF | 0.047 nW |
+| ss_1p08V_m40C | 386 ps | 341 ps | 349 ps | 369 ps | 2.91, 2.11 fF | 0.0070 nW |
+| ff_1p32V_m40C | 175 ps | 158 ps | 163 ps | 173 ps | 3.12, 2.22 fF | 0.32 nW |
+
+## In the block
+
+ub_ac2p_1 is the first stage of ub_fifo4's self-timed ring. P takes the request from the last stage and A the inverted output of the next, so the stage clears as soon as the next one has taken its token. During reset both its inputs are forced high and the other stages' held low, and the ring starts from 1, 0, 0.
+
+## Planted fault
+
+tests/faults/ac2p_plus_swap.patch swaps A and P in the schematic and in the cell module together, and its build redraws and extracts the cell. The copy is still LVS clean, and signoff's logic check must fail it.
