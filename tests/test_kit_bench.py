@@ -15,19 +15,21 @@ from plain_ngspice import EXTRACTED, MODELS, kit_root, start_up
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/kit"
 BENCH = ROOT / "benches/kit.sp"
+AC2P_EXTRACTED = ROOT / "build/extracted/ub_ac2p_1.spice"
 
 LOADS = ("light", "middle", "heavy")
 DUTS = ("ours", "kit")
+CELLS = ("ub_c2_1", "ub_ac2p_1")
 
 
-def compared(name):
-    return kit.compare(*kit.read_arcs(CASES / name))
+def compared(name, cell):
+    return kit.compare(*kit.read_arcs(CASES / name), cell)
 
 
 # Worst ratios
 
 def test_worst_first_in_file():
-    delay, energy = compared("worst_first.txt")
+    delay, energy = compared("worst_first.txt", "ub_c2_1")
     assert (delay.arc, delay.load_f) == ("a_rise", pytest.approx(1e-15))
     assert delay.ratio == pytest.approx(0.9)
     assert (energy.arc, energy.load_f) == ("a_rise", pytest.approx(1e-15))
@@ -35,7 +37,7 @@ def test_worst_first_in_file():
 
 
 def test_worst_last_in_file():
-    delay, energy = compared("worst_last.txt")
+    delay, energy = compared("worst_last.txt", "ub_c2_1")
     assert (delay.arc, delay.load_f) == ("b_fall", pytest.approx(3e-13))
     assert delay.ratio == pytest.approx(1.1)
     assert (energy.arc, energy.load_f) == ("b_rise", pytest.approx(3e-13))
@@ -52,55 +54,111 @@ def test_worst_row_in_either_order(rows):
 
 def test_rising_arc_loses_its_load_share():
     vdd, arcs = kit.read_arcs(CASES / "worst_first.txt")
-    assert kit.internal_energy(arcs[("ours", "a_rise", 1e-15)], vdd) == pytest.approx(8e-15)
-    assert kit.internal_energy(arcs[("kit", "a_fall", 1e-15)], vdd) == pytest.approx(10e-15)
+    assert kit.internal_energy(arcs[("ub_c2_1", "ours", "a_rise", 1e-15)], vdd) == pytest.approx(8e-15)
+    assert kit.internal_energy(arcs[("ub_c2_1", "kit", "a_fall", 1e-15)], vdd) == pytest.approx(10e-15)
+
+
+# ub_ac2p_1's arcs, with ub_c2_1's worse ratios in the same file
+
+def test_ac2p_worst_first_in_file():
+    delay, energy = compared("ac2p_worst_first.txt", "ub_ac2p_1")
+    assert (delay.arc, delay.load_f, delay.ratio) == ("a_rise", pytest.approx(1e-15), pytest.approx(0.9))
+    assert (energy.arc, energy.load_f, energy.ratio) == ("a_rise", pytest.approx(1e-15), pytest.approx(0.8))
+
+
+def test_ac2p_worst_last_in_file():
+    delay, energy = compared("ac2p_worst_last.txt", "ub_ac2p_1")
+    assert (delay.arc, delay.load_f, delay.ratio) == ("a_fall_p1", pytest.approx(3e-13), pytest.approx(1.1))
+    assert (energy.arc, energy.load_f, energy.ratio) == ("p_rise", pytest.approx(3e-13), pytest.approx(0.8))
+
+
+@pytest.mark.parametrize("name, delay, energy", [
+    ("ac2p_worst_first.txt", ("b_fall", 1.2), ("b_rise", 0.9)),
+    ("ac2p_worst_last.txt", ("a_rise", 1.2), ("a_rise", 0.9)),
+])
+def test_c2_keeps_its_own_worst(name, delay, energy):
+    found = compared(name, "ub_c2_1")
+    assert [(row.arc, row.ratio) for row in found] == [
+        (delay[0], pytest.approx(delay[1])), (energy[0], pytest.approx(energy[1]))]
 
 
 # Settling of Z by the end of each window, 2 percent of VDD
 
 def test_z_just_inside_settling_counts():
-    _, energy = compared("z_just_settled.txt")
+    _, energy = compared("z_just_settled.txt", "ub_c2_1")
     assert (energy.arc, energy.load_f) == ("a_rise", pytest.approx(3e-13))
     assert energy.ratio == pytest.approx(0.6)
 
 
 def test_z_just_past_settling_fails():
     with pytest.raises(kit.BenchError, match="not within 2%"):
-        compared("z_not_settled.txt")
+        compared("z_not_settled.txt", "ub_c2_1")
 
 
 # Inputs that must fail
 
-@pytest.mark.parametrize("name, message", [
-    ("absent.txt", "cannot read"),
-    ("empty.txt", "is empty"),
-    ("garbled.txt", "is not a number"),
-    ("missing_arc.txt", "no kit b_fall at 300 fF"),
+@pytest.mark.parametrize("name, cell, message", [
+    ("absent.txt", "ub_c2_1", "cannot read"),
+    ("empty.txt", "ub_c2_1", "is empty"),
+    ("garbled.txt", "ub_c2_1", "is not a number"),
+    ("missing_arc.txt", "ub_c2_1", "ub_c2_1: no kit b_fall at 300 fF"),
+    ("ac2p_missing_arc.txt", "ub_ac2p_1", "ub_ac2p_1: no kit a_fall_p1 at 300 fF"),
+    ("ac2p_foreign_arc.txt", "ub_ac2p_1", "'b_rise', which ub_ac2p_1 does not have"),
 ])
-def test_bad_arcs_fail(name, message):
+def test_bad_arcs_fail(name, cell, message):
     with pytest.raises(kit.BenchError, match=message):
-        compared(name)
+        compared(name, cell)
 
 
-@pytest.mark.parametrize("case", [None, "garbled.txt"])
-def test_script_exits_nonzero(case, tmp_path, capsys):
+@pytest.mark.parametrize("case, message", [
+    (None, "cannot read"),
+    ("garbled.txt", "is not a number"),
+    ("worst_first.txt", "ub_ac2p_1: no ours a_rise at 1 fF"),
+    ("ac2p_missing_arc.txt", "ub_ac2p_1: no kit a_fall_p1 at 300 fF"),
+])
+def test_script_exits_nonzero(case, message, tmp_path, capsys):
     if case:
         shutil.copy(CASES / case, tmp_path / kit.ARCS_FILE)
     assert kit.main([str(tmp_path)]) == 1
-    assert capsys.readouterr().err.startswith("kit: ")
+    error = capsys.readouterr().err
+    assert error.startswith("kit: ") and message in error, error
+
+
+def test_script_prints_both_cells(tmp_path, capsys):
+    shutil.copy(CASES / "ac2p_worst_last.txt", tmp_path / kit.ARCS_FILE)
+    assert kit.main([str(tmp_path)]) == 0
+    text = capsys.readouterr().out
+    assert printed(text, "ub_c2_1_delay_ratio") == pytest.approx(1.2)
+    assert printed(text, "ub_ac2p_1_delay_ratio") == pytest.approx(1.1)
+    assert printed(text, "ub_ac2p_1_energy_ratio") == pytest.approx(0.8)
+    assert "kit: worst delay on a_fall_p1 at 300 fF, ub_ac2p_1 220.0 ps" in text
 
 
 # Area
 
-def test_baseline_cells_from_netlist():
-    assert kit.baseline_cells() == ["sg13g2_and2_1", "sg13g2_or2_1", "sg13g2_a21oi_1", "sg13g2_inv_1"]
+@pytest.mark.parametrize("cell, kit_cells", [
+    ("ub_c2_1", ["sg13g2_and2_1", "sg13g2_or2_1", "sg13g2_a21oi_1", "sg13g2_inv_1"]),
+    ("ub_ac2p_1", ["sg13g2_o21ai_1", "sg13g2_inv_1"]),
+])
+def test_baseline_cells_from_netlist(cell, kit_cells):
+    baseline = kit.CELLS[cell]
+    assert kit.baseline_cells(baseline.baseline, baseline.baseline_netlist) == kit_cells
 
 
-def test_area_ratio_from_lef():
-    ratio, ours, baseline = kit.area_ratio()
-    assert ours == pytest.approx(14.515, abs=1e-3)
-    assert baseline == pytest.approx(32.66, abs=1e-2)
-    assert ratio == pytest.approx(ours / baseline)
+def test_baseline_of_another_name_fails():
+    with pytest.raises(kit.BenchError, match="no subcircuit ub_c2_kit"):
+        kit.baseline_cells("ub_c2_kit", kit.CELLS["ub_ac2p_1"].baseline_netlist)
+
+
+@pytest.mark.parametrize("cell, ours, baseline", [
+    ("ub_c2_1", 14.515, 32.659),
+    ("ub_ac2p_1", 10.886, 14.515),
+])
+def test_area_ratio_from_lef(cell, ours, baseline):
+    ratio, ours_area, baseline_area = kit.area_ratio(cell)
+    assert ours_area == pytest.approx(ours, abs=1e-3)
+    assert baseline_area == pytest.approx(baseline, abs=1e-3)
+    assert ratio == pytest.approx(ours_area / baseline_area)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -133,22 +191,27 @@ def read_waves(path, names):
     return times, {name: [row[2 * index + 1] for row in rows] for index, name in enumerate(names)}
 
 
-def waveform_delay_ratio(times, waves, half):
-    """Worst ours-over-kit delay from 50 percent crossings, arcs found by the order of input edges."""
-    edges = {
-        "a_rise": crossings(times, waves["a"], half, True)[0],
-        "a_fall": crossings(times, waves["a"], half, False)[0],
-        "b_rise": crossings(times, waves["b"], half, True)[1],
-        "b_fall": crossings(times, waves["b"], half, False)[1],
-    }
+# Each arc's input, whether that input rises, and which of its rising or falling edges
+# starts the arc. Z moves the way the input does. ub_ac2p_1's P is the source b.
+INPUT_EDGES = {
+    "ub_c2_1": {"a_rise": ("a", True, 0), "a_fall": ("a", False, 0),
+                "b_rise": ("b", True, 1), "b_fall": ("b", False, 1)},
+    "ub_ac2p_1": {"a_rise": ("a", True, 0), "a_fall_p0": ("a", False, 0),
+                  "p_rise": ("b", True, 1), "a_fall_p1": ("a", False, 1)},
+}
+
+
+def waveform_delay_ratio(times, waves, half, cell):
+    """Worst ours-over-kit delay of the cell from 50 percent crossings, arcs found by the order of input edges."""
     ratios = []
-    for arc, edge in edges.items():
-        rising = arc.endswith("_rise")
+    for arc, (source, rising, index) in INPUT_EDGES[cell].items():
+        edge = crossings(times, waves[source], half, rising)[index]
         for load in LOADS:
             delays = {}
             for dut in DUTS:
-                after = [time for time in crossings(times, waves[f"z_{dut}_{load}"], half, rising) if time > edge]
-                assert after, f"z_{dut}_{load} does not follow {arc}"
+                output = f"z_{cell}_{dut}_{load}"
+                after = [time for time in crossings(times, waves[output], half, rising) if time > edge]
+                assert after, f"{output} does not follow {arc}"
                 delays[dut] = after[0] - edge
             ratios.append(delays["ours"] / delays["kit"])
     return max(ratios)
@@ -170,13 +233,13 @@ def integral(times, values, start, stop):
 
 
 def waveform_energies(times, waves, vdd):
-    """{(dut, arc, load): supply energy of the arc's slot, less the load's C VDD^2 on a rising Z}."""
+    """{(dut, arc, load): ub_c2_1's supply energy of the arc's slot, less the load's C VDD^2 on a rising Z}."""
     found = {}
     for number, arc in enumerate(ARC_ORDER, start=1):
         start = LEAD + (2 * number - 1) * SLOT
         for load in LOADS:
             for dut in DUTS:
-                supply = -vdd * integral(times, waves[f"i_{dut}_{load}"], start, start + SLOT)
+                supply = -vdd * integral(times, waves[f"i_ub_c2_1_{dut}_{load}"], start, start + SLOT)
                 found[dut, arc, load] = supply - (FARADS[load] * vdd ** 2 if arc.endswith("_rise") else 0.0)
     return found
 
@@ -185,10 +248,12 @@ def waveform_energies(times, waves, vdd):
 def plain_run(tmp_path_factory):
     """The bench at tt in plain ngspice, with its waveforms and the post script's figures."""
     pdk = kit_root()
+    if not AC2P_EXTRACTED.is_file():
+        pytest.fail(f"{AC2P_EXTRACTED.relative_to(ROOT)} is missing: run make first")
     folder = tmp_path_factory.mktemp("kit")
     vdd = 1.2
-    voltages = ["a", "b"] + [f"z_{dut}_{load}" for load in LOADS for dut in DUTS]
-    currents = [f"{dut}_{load}" for load in LOADS for dut in DUTS]
+    instances = [f"{cell}_{dut}_{load}" for cell in CELLS for load in LOADS for dut in DUTS]
+    voltages = ["a", "b"] + [f"z_{name}" for name in instances]
     start_up(folder, pdk)
     # The bench includes the kit's spice and the baseline itself, through $PDK_ROOT and $ROOT.
     (folder / "plain.sp").write_text("\n".join([
@@ -197,9 +262,10 @@ def plain_run(tmp_path_factory):
         f".param vdd={vdd}",
         ".temp 27",
         f".include {EXTRACTED}",
+        f".include {AC2P_EXTRACTED}",
         f".include {BENCH}",
         ".control",
-        "wrdata waves.txt " + " ".join([*(f"v({name})" for name in voltages), *(f"i(v{name})" for name in currents)]),
+        "wrdata waves.txt " + " ".join([*(f"v({name})" for name in voltages), *(f"i(v{name})" for name in instances)]),
         ".endc",
         ".end",
         "",
@@ -213,7 +279,7 @@ def plain_run(tmp_path_factory):
     post = subprocess.run([sys.executable, "-m", "ubod.benches.kit", str(folder)], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
     assert post.returncode == 0, post.stderr
-    times, waves = read_waves(folder / "waves.txt", voltages + [f"i_{name}" for name in currents])
+    times, waves = read_waves(folder / "waves.txt", voltages + [f"i_{name}" for name in instances])
     return vdd, times, waves, post.stdout
 
 
@@ -223,10 +289,11 @@ def printed(text, name):
     return float(found.group(1))
 
 
-def test_delay_ratio_matches_waveform_reading(plain_run):
+@pytest.mark.parametrize("cell", CELLS)
+def test_delay_ratio_matches_waveform_reading(plain_run, cell):
     vdd, times, waves, text = plain_run
-    from_waves = waveform_delay_ratio(times, waves, vdd / 2)
-    assert printed(text, "ub_c2_1_delay_ratio") == pytest.approx(from_waves, rel=0.02)
+    from_waves = waveform_delay_ratio(times, waves, vdd / 2, cell)
+    assert printed(text, f"{cell}_delay_ratio") == pytest.approx(from_waves, rel=0.02)
 
 
 def test_energy_ratio_matches_waveform_integration(plain_run):
@@ -241,5 +308,5 @@ def test_heavy_rise_draws_the_load_energy(plain_run):
     vdd, times, waves, _ = plain_run
     start = LEAD + SLOT
     for dut in DUTS:
-        supply = -vdd * integral(times, waves[f"i_{dut}_heavy"], start, start + SLOT)
+        supply = -vdd * integral(times, waves[f"i_ub_c2_1_{dut}_heavy"], start, start + SLOT)
         assert 1.0 < supply / (FARADS["heavy"] * vdd ** 2) < 1.15

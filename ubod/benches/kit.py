@@ -1,4 +1,4 @@
-"""Kit bench: ub_c2_1 against the kit-cell loop in delay, energy and area."""
+"""Kit bench: our cells against their kit-cell loops in delay, energy and area."""
 import argparse
 import math
 import os
@@ -11,14 +11,9 @@ from ubod.rules import RuleError, kit_file
 
 ROOT = Path(__file__).resolve().parents[2]
 ARCS_FILE = "kit_arcs.txt"
-HEADER = "dut arc load_f delay_s supply_j leakage_w window_s z_start_v z_end_v"
+HEADER = "cell dut arc load_f delay_s supply_j leakage_w window_s z_start_v z_end_v"
 OURS = "ours"
 BASELINE = "kit"
-ARCS = ("a_rise", "a_fall", "b_rise", "b_fall")
-
-CELL = "ub_c2_1"
-CELL_LEF = ROOT / "cells/ub_c2_1/ub_c2_1.lef"
-BASELINE_NETLIST = ROOT / "tests/cases/kit/ub_c2_kit.spice"
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 # Z must end its arc within this fraction of VDD of its new rail
@@ -30,7 +25,32 @@ class BenchError(Exception):
 
 
 @dataclass(frozen=True)
+class Cell:
+    name: str
+    baseline: str
+    arcs: tuple
+
+    @property
+    def lef(self):
+        return ROOT / "cells" / self.name / f"{self.name}.lef"
+
+    @property
+    def baseline_netlist(self):
+        return ROOT / "tests/cases/kit" / f"{self.baseline}.spice"
+
+
+# Each cell, the kit-cell loop it is compared with, and its arcs as benches/kit.sp names
+# them. An arc is named for its input edge, with P's level where P does not move, and Z
+# moves the way that input does.
+CELLS = {cell.name: cell for cell in (
+    Cell("ub_c2_1", "ub_c2_kit", ("a_rise", "a_fall", "b_rise", "b_fall")),
+    Cell("ub_ac2p_1", "ub_ac2p_kit", ("a_rise", "a_fall_p0", "p_rise", "a_fall_p1")),
+)}
+
+
+@dataclass(frozen=True)
 class Arc:
+    cell: str
     dut: str
     arc: str
     load_f: float
@@ -68,7 +88,7 @@ def _number(text, what):
 
 
 def read_arcs(path):
-    """VDD and the arcs of kit_arcs.txt, keyed by (dut, arc, load)."""
+    """VDD and the arcs of kit_arcs.txt, keyed by (cell, dut, arc, load)."""
     try:
         lines = Path(path).read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
@@ -91,18 +111,20 @@ def read_arcs(path):
         fields = line.split()
         if len(fields) != len(HEADER.split()):
             raise BenchError(f"{where} has {len(fields)} fields, not {len(HEADER.split())}: {line!r}")
-        dut, arc = fields[:2]
+        cell, dut, arc = fields[:3]
+        if cell not in CELLS:
+            raise BenchError(f"{where} names cell {cell!r}")
         if dut not in (OURS, BASELINE):
-            raise BenchError(f"{where} names cell {dut!r}")
-        if arc not in ARCS:
-            raise BenchError(f"{where} names arc {arc!r}")
-        values = [_number(text, f"{where}:") for text in fields[2:]]
-        record = Arc(dut, arc, *values)
+            raise BenchError(f"{where} names {dut!r}, not {OURS} or {BASELINE}")
+        if arc not in CELLS[cell].arcs:
+            raise BenchError(f"{where} names arc {arc!r}, which {cell} does not have")
+        values = [_number(text, f"{where}:") for text in fields[3:]]
+        record = Arc(cell, dut, arc, *values)
         if record.load_f < 0 or record.delay_s <= 0 or record.window_s <= 0:
             raise BenchError(f"{where} has a negative load or a delay or window that is not positive")
-        key = (dut, arc, record.load_f)
+        key = (cell, dut, arc, record.load_f)
         if key in arcs:
-            raise BenchError(f"{where} repeats {dut} {arc} at {record.load_f:g} F")
+            raise BenchError(f"{where} repeats {cell} {dut} {arc} at {record.load_f:g} F")
         arcs[key] = record
     if not arcs:
         raise BenchError(f"{path} holds no arcs")
@@ -124,17 +146,17 @@ def settled(record, vdd):
     return abs(record.z_end_v - final) <= SETTLED * vdd
 
 
-def pairs(arcs):
-    """(ours, baseline) for every arc and load, which must all be there."""
-    loads = sorted({load for _, _, load in arcs})
+def pairs(arcs, cell):
+    """(ours, baseline) for each of the cell's arcs at every load in the file, which must all be there."""
+    loads = sorted({load for *_, load in arcs})
     found = []
     for load in loads:
-        for arc in ARCS:
-            ours = arcs.get((OURS, arc, load))
-            baseline = arcs.get((BASELINE, arc, load))
+        for arc in CELLS[cell].arcs:
+            ours = arcs.get((cell, OURS, arc, load))
+            baseline = arcs.get((cell, BASELINE, arc, load))
             if ours is None or baseline is None:
                 missing = OURS if ours is None else BASELINE
-                raise BenchError(f"no {missing} {arc} at {load * 1e15:g} fF")
+                raise BenchError(f"{cell}: no {missing} {arc} at {load * 1e15:g} fF")
             found.append((ours, baseline))
     return found
 
@@ -146,22 +168,22 @@ def worst(rows):
     return max((Worst(*row) for row in rows), key=lambda row: row.ratio)
 
 
-def compare(vdd, arcs):
-    """Worst delay ratio and worst energy ratio of ours over the baseline."""
+def compare(vdd, arcs, cell):
+    """Worst delay ratio and worst energy ratio of the cell over its baseline."""
     delays = []
     energies = []
-    for ours, baseline in pairs(arcs):
+    for ours, baseline in pairs(arcs, cell):
         for record in (ours, baseline):
             if not settled(record, vdd):
                 raise BenchError(
-                    f"{record.dut} Z ends {record.arc} at {record.load_f * 1e15:g} fF at {record.z_end_v:.4g} V, "
-                    f"not within {SETTLED:.0%} of its rail")
+                    f"{cell}: {record.dut} Z ends {record.arc} at {record.load_f * 1e15:g} fF "
+                    f"at {record.z_end_v:.4g} V, not within {SETTLED:.0%} of its rail")
         delays.append((ours.delay_s / baseline.delay_s, ours.arc, ours.load_f, ours.delay_s, baseline.delay_s))
 
         ours_energy = internal_energy(ours, vdd)
         baseline_energy = internal_energy(baseline, vdd)
         if ours_energy <= 0 or baseline_energy <= 0:
-            raise BenchError(f"internal energy of {ours.arc} at {ours.load_f * 1e15:g} fF is not positive "
+            raise BenchError(f"{cell}: internal energy of {ours.arc} at {ours.load_f * 1e15:g} fF is not positive "
                              f"({ours_energy:.4g} J ours, {baseline_energy:.4g} J kit loop)")
         energies.append((ours_energy / baseline_energy, ours.arc, ours.load_f, ours_energy, baseline_energy))
     return worst(delays), worst(energies)
@@ -191,27 +213,29 @@ def _read(path, what):
         raise BenchError(f"cannot read {what} {path}: {error}") from None
 
 
-def baseline_cells(path=BASELINE_NETLIST):
+def baseline_cells(name, path):
     """Kit cells that the baseline subcircuit instantiates, one entry per instance."""
     text = _read(path, "baseline netlist")
-    body = re.search(r"^\.subckt\s+\S+.*?$(.*?)^\.ends\b", text, re.M | re.S | re.I)
+    body = re.search(r"^\.subckt\s+" + re.escape(name) + r"\s.*?$(.*?)^\.ends\b", text, re.M | re.S | re.I)
     if not body:
-        raise BenchError(f"baseline netlist {path} has no subcircuit")
+        raise BenchError(f"baseline netlist {path} has no subcircuit {name}")
     cells = [line.split()[-1] for line in body.group(1).splitlines() if line[:1] in ("X", "x")]
     if not cells:
         raise BenchError(f"baseline netlist {path} instantiates no cell")
     return cells
 
 
-def area_ratio(cell_lef=CELL_LEF, kit_lef=None, netlist=BASELINE_NETLIST):
+def area_ratio(name, kit_lef=None):
+    cell = CELLS[name]
     if kit_lef is None:
         try:
             kit_lef = kit_file(KIT_LEF)
         except RuleError as error:
             raise BenchError(str(error)) from None
-    ours = macro_area(_read(cell_lef, "LEF"), CELL, cell_lef)
+    ours = macro_area(_read(cell.lef, "LEF"), cell.name, cell.lef)
     kit_text = _read(kit_lef, "kit LEF")
-    baseline = sum(macro_area(kit_text, name, kit_lef) for name in baseline_cells(netlist))
+    kit_cells = baseline_cells(cell.baseline, cell.baseline_netlist)
+    baseline = sum(macro_area(kit_text, name, kit_lef) for name in kit_cells)
     return ours / baseline, ours, baseline
 
 
@@ -219,18 +243,21 @@ def area_ratio(cell_lef=CELL_LEF, kit_lef=None, netlist=BASELINE_NETLIST):
 
 def report(folder):
     vdd, arcs = read_arcs(Path(folder) / ARCS_FILE)
-    delay, energy = compare(vdd, arcs)
-    area, ours_area, baseline_area = area_ratio()
-    return "\n".join([
-        f"{CELL}_delay_ratio = {delay.ratio:.4f}",
-        f"{CELL}_energy_ratio = {energy.ratio:.4f}",
-        f"{CELL}_area_ratio = {area:.4f}",
-        f"kit: worst delay on {delay.arc} at {delay.load_f * 1e15:g} fF, "
-        f"{CELL} {delay.ours * 1e12:.1f} ps against the kit loop's {delay.baseline * 1e12:.1f} ps",
-        f"kit: worst energy on {energy.arc} at {energy.load_f * 1e15:g} fF, "
-        f"{CELL} {energy.ours * 1e15:.3f} fJ against the kit loop's {energy.baseline * 1e15:.3f} fJ",
-        f"kit: area {ours_area:.3f} um2 against the kit loop's {baseline_area:.3f} um2",
-    ]) + "\n"
+    lines = []
+    for cell in CELLS:
+        delay, energy = compare(vdd, arcs, cell)
+        area, ours_area, baseline_area = area_ratio(cell)
+        lines += [
+            f"{cell}_delay_ratio = {delay.ratio:.4f}",
+            f"{cell}_energy_ratio = {energy.ratio:.4f}",
+            f"{cell}_area_ratio = {area:.4f}",
+            f"kit: worst delay on {delay.arc} at {delay.load_f * 1e15:g} fF, "
+            f"{cell} {delay.ours * 1e12:.1f} ps against the kit loop's {delay.baseline * 1e12:.1f} ps",
+            f"kit: worst energy on {energy.arc} at {energy.load_f * 1e15:g} fF, "
+            f"{cell} {energy.ours * 1e15:.3f} fJ against the kit loop's {energy.baseline * 1e15:.3f} fJ",
+            f"kit: area {ours_area:.3f} um2 against the kit loop's {baseline_area:.3f} um2",
+        ]
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):

@@ -31,7 +31,7 @@ make test   # unit tests and the FIFO in Icarus
 
 ## Sign-off
 
-`signoff run signoff/ubod.toml` signs off the library at the three CI corners (tt_1p20V_27C, ss_1p08V_125C, ff_1p32V_125C), and `make corners` runs signoff/ubod_corners.toml at the cold ones. The latest `make corners` ended SIGNOFF OPEN. At the cold corners ub_c2_1 passes every layout, logic, Liberty and arcs item, and the kit bench's delay ratio misses as it does at the CI corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on signoff/pending. The limits come from the specification in signoff/ubod.limits.toml and signoff/ubod_corners.limits.toml, which are locked copies.
+`signoff run signoff/ubod.toml` signs off the library at the three CI corners (tt_1p20V_27C, ss_1p08V_125C, ff_1p32V_125C), and `make corners` runs signoff/ubod_corners.toml at the cold ones. The latest run of signoff/ubod_corners.toml, on the cold Liberty that `make corners` wrote, ended SIGNOFF OPEN. At the cold corners ub_c2_1 and ub_ac2p_1 pass every layout, logic, Liberty and arcs item, and the kit bench's delay ratio for ub_c2_1 misses as it does at the CI corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on signoff/pending. The limits come from the specification in signoff/ubod.limits.toml and signoff/ubod_corners.limits.toml, which are locked copies.
 
 ## Layout generator
 
@@ -41,7 +41,7 @@ Each cell is drawn by the package ubod with klayout.db from one rule table, ubod
 
 `python3 -m ubod.characterise liberty CELL... --corners ... --out build/lib` runs ngspice on the netlists that `signoff extract` writes, with the kit's models for each corner. For each cell and corner one deck holds every timed run, one after another with the sources and the load altered between them, and a second deck holds the leakage states. A pool of one worker a core runs the decks, each ngspice on one thread in its own folder under build/char. Inputs are straight ramps whose 20 to 80 percent part is the slew, delays are taken at 50 percent, and the index is 5 slews (18.6 to 2507 ps) by 5 loads (1 to 300 fF) from the kit's own grid. A missing netlist, an ngspice complaint, a missing or unreadable measure or an output that has not settled stops the run, and no Liberty is written. `python3 -m ubod.characterise verilog` then writes each cell's model with specify delays from the typical Liberty.
 
-The benches in benches/ are ngspice decks that signoff runs on the extracted netlists at every corner. The kit bench compares ub_c2_1 with the kit-cell loop it replaces, which tests/cases/kit/ub_c2_kit.spice builds from kit cells.
+The benches in benches/ are ngspice decks that signoff runs on the extracted netlists at every corner. The kit bench compares ub_c2_1 and ub_ac2p_1 with the kit-cell loops they replace, which tests/cases/kit/ builds from kit cells.
 
 | Path | Holds |
 |---|---|
@@ -63,11 +63,11 @@ The benches in benches/ are ngspice decks that signoff runs on the extracted net
 
 | Stage | Plan budget on 2 cores | Latest CI run |
 |---|---|---|
-| install | 3 min | 10 s |
-| layout, LEF and extraction (ub_c2_1) | 2 min for ten cells | 3 s |
-| characterisation (ub_c2_1 at three corners, with its extraction run again) | 15 min for ten cells | 49 s |
-| unit tests and the FIFO in Icarus | | 22 s |
-| block place and route (ub_fifo4, 52 cells) | 8 min | 165 s |
-| signoff (ub_c2_1, the kit bench, the routed block and two faults) | 26 min with benches and faults | 86 s |
+| install | 3 min | 11 s |
+| layout, LEF and extraction (ub_c2_1, ub_ac2p_1) | 2 min for ten cells | 2 s |
+| characterisation (two cells at three corners, with their extraction run again) | 15 min for ten cells | 63 s |
+| unit tests and the FIFO in Icarus | | 23 s |
+| block place and route (ub_fifo4, 65 cells) | 8 min | 153 s |
+| signoff (two cells, the kit bench, the routed block and four faults) | 26 min with benches and faults | 88 s |
 
-ub_c2_1 takes 140 timed runs a corner (4 arcs at 25 grid points and 8 input moves at 5 slews), about 0.16 s each, so its three corners cost about 70 s of one core. If every cell cost as much, ten cells would take about 6 minutes on 2 cores. The cells still to come have more arcs and more transistors, though. Counting each cell's runs from its function and weighting them by transistor count gives about 35 times ub_c2_1's work, or about 20 minutes on 2 cores, which is over the plan's 15 minutes. The three-input cells, ub_dor2_1 and ub_hsctl_1 make up most of it. The counts for ub_mutex2_1 and ub_hsctl_1 are guesses, since the characteriser does not yet handle cells with more than one output.
+ub_c2_1 takes 140 timed runs a corner (4 arcs at 25 grid points and 8 input moves at 5 slews), about 0.16 s each, so its three corners cost about 70 s of one core. ub_ac2p_1 takes 130 runs on 8 transistors and costs a little less. If every cell cost what ub_c2_1 does, ten cells would take about 6 minutes on 2 cores. The cells still to come have more arcs and more transistors, though. Counting each cell's runs from its function and weighting them by transistor count gives about 35 times ub_c2_1's work, or about 20 minutes on 2 cores, which is over the plan's 15 minutes. The three-input cells, ub_dor2_1 and ub_hsctl_1 make up most of it. The counts for ub_mutex2_1 and ub_hsctl_1 are guesses, since the characteriser does not yet handle cells with more than one output.

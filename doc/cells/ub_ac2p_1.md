@@ -52,6 +52,18 @@ From the committed Liberty files, at 174 ps input slew and 39 fF load.
 | ss_1p08V_m40C | 386 ps | 341 ps | 349 ps | 369 ps | 2.91, 2.11 fF | 0.0070 nW |
 | ff_1p32V_m40C | 175 ps | 158 ps | 163 ps | 173 ps | 3.12, 2.22 fF | 0.32 nW |
 
+## Against the kit-cell loop
+
+The smallest kit loop for Z = A (P + Z) is sg13g2_o21ai_1 with A1 = P, A2 = Z and B1 = A, followed by sg13g2_inv_1 (tests/cases/kit/ub_ac2p_kit.spice), 14.515 um2. Its o21ai is the same network as our Z_N gate, so the loop has no race between gates for our cell to remove. The kit bench runs both in the same run as ub_c2_1's comparison, with a 174 ps input slew and loads of 1, 39 and 300 fF. The figures below are the worst over arcs and loads, ours over the loop's, from `signoff sim signoff/ubod.toml kit` at each corner. No row of the specification judges them.
+
+| Corner | Delay | Energy | Area |
+|---|---|---|---|
+| tt_1p20V_27C | 1.16 | 1.28 | 0.75 |
+| ss_1p08V_125C | 1.17 | 1.29 | 0.75 |
+| ff_1p32V_125C | 1.16 | 1.24 | 0.75 |
+
+Both worst figures come from A falling with P low at 300 fF. The kit's cells have wider devices than ours, and its inverter's NMOS is 0.74 um against our 0.64 um, so ub_ac2p_1 is smaller and slower. Its falling arcs are slower than the loop's even at 1 fF (130 against 116 ps at tt).
+
 ## In the block
 
 ub_ac2p_1 is the first stage of ub_fifo4's self-timed ring. P takes the request from the last stage and A the inverted output of the next, so the stage clears as soon as the next one has taken its token. During reset both its inputs are forced high and the other stages' held low, and the ring starts from 1, 0, 0.
