@@ -6,15 +6,16 @@ module ub_ac2p_1 (A, P, Z);
   input A, P;
   output Z;
 
-  reg state;
+  reg state_z;
 
   // no reset: the state is unknown until the inputs decide it
-  initial state = 1'bx;
+  initial state_z = 1'bx;
 
-  always @(A or P)
-    state = A & (P | state);
+  always @(A or P) begin
+    state_z = A & (P | state_z);
+  end
 
-  assign Z = state;
+  assign Z = state_z;
 
   // rise and fall delays at slew 174 ps and load 39 fF
   specify

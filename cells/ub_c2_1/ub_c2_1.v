@@ -6,15 +6,16 @@ module ub_c2_1 (A, B, Z);
   input A, B;
   output Z;
 
-  reg state;
+  reg state_z;
 
   // no reset: the state is unknown until the inputs decide it
-  initial state = 1'bx;
+  initial state_z = 1'bx;
 
-  always @(A or B)
-    state = (A & B) | (state & (A | B));
+  always @(A or B) begin
+    state_z = (A & B) | (state_z & (A | B));
+  end
 
-  assign Z = state;
+  assign Z = state_z;
 
   // rise and fall delays at slew 174 ps and load 39 fF
   specify

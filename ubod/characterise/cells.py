@@ -10,72 +10,81 @@ class CellError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Cell:
-    """A cell with one stored output Z, whose next value hangs on the inputs and Z itself."""
+    """A cell whose stored outputs' next values hang on the inputs and the outputs themselves."""
 
     name: str
     inputs: tuple
-    output: str
-    next_state: object  # callable(levels) -> 0 or 1, levels maps each input and the output to 0 or 1
-    verilog: str  # the same function on the inputs and the reg state
+    outputs: tuple
+    next_state: object  # callable(levels) -> tuple of output levels, levels maps every pin to 0 or 1
+    verilog: str  # always-block statements on the inputs and the reg of each output
     about: str
-    inverted: tuple = ()  # inner nets that hold the state inverted, started so in the leakage deck
+    inverted: tuple = ()  # (inner net, output) pairs: nets that hold an output inverted, started so for leakage
 
-    def settle(self, vector, z):
-        """The output that the input vector leaves, starting from z."""
-        for _ in range(4):
-            after = self.next_state(dict(zip(self.inputs, vector)) | {self.output: z})
-            if after == z:
-                return z
-            z = after
-        raise CellError(f"{self.name} does not settle at {vector}")
+    def settle(self, vector, state):
+        """The outputs that the input vector leaves, starting from state, or None where they never settle."""
+        for _ in range(2 ** len(self.outputs) + 2):
+            after = tuple(self.next_state(dict(zip(self.inputs, vector)) | dict(zip(self.outputs, state))))
+            if after == state:
+                return state
+            state = after
+        return None
 
     def decided(self, vector):
-        """The output the vector forces whatever Z held, or None where Z holds."""
-        ends = {self.settle(vector, z) for z in (0, 1)}
-        return ends.pop() if len(ends) == 1 else None
+        """The outputs the vector forces whatever they held, or None where they hold or race."""
+        ends = {self.settle(vector, state) for state in itertools.product((0, 1), repeat=len(self.outputs))}
+        return ends.pop() if len(ends) == 1 and None not in ends else None
 
     def states(self):
-        """Every (input vector, Z) that the cell can reach, each with its shortest path of vectors."""
+        """Every (input vector, outputs) that the cell can reach by single moves, each with its shortest path."""
         starts = [vector for vector in itertools.product((0, 1), repeat=len(self.inputs)) if self.decided(vector) is not None]
         if not starts:
-            raise CellError(f"{self.name} has no input vector that decides its output")
+            raise CellError(f"{self.name} has no input vector that decides its outputs")
         paths = {(vector, self.decided(vector)): (vector,) for vector in starts}
         queue = deque(paths)
         while queue:
-            vector, z = queue.popleft()
+            vector, state = queue.popleft()
             for at in range(len(self.inputs)):
                 moved = vector[:at] + (1 - vector[at],) + vector[at + 1:]
-                state = (moved, self.settle(moved, z))
-                if state not in paths:
-                    paths[state] = paths[vector, z] + (moved,)
-                    queue.append(state)
+                after = self.settle(moved, state)
+                if after is None:
+                    raise CellError(f"{self.name} does not settle at {moved} from {state}")
+                if (moved, after) not in paths:
+                    paths[moved, after] = paths[vector, state] + (moved,)
+                    queue.append((moved, after))
         return paths
 
     def events(self):
-        """Every single-input move from a reachable state: (path to the state, pin, new vector, Z before, Z after)."""
+        """Every single-input move from a reachable state."""
         found = []
-        for (vector, z), path in sorted(self.states().items(), key=lambda item: (len(item[1]), item[0])):
+        for (vector, state), path in sorted(self.states().items(), key=lambda item: (len(item[1]), item[0])):
             for at, pin in enumerate(self.inputs):
                 moved = vector[:at] + (1 - vector[at],) + vector[at + 1:]
-                found.append(Event(path, pin, moved, z, self.settle(moved, z), self.inputs))
+                found.append(Event(path, pin, moved, state, self.settle(moved, state), self.inputs, self.outputs))
         return found
 
     def arcs(self):
-        """Events that move Z, one for each related pin, output edge and side state."""
-        return [event for event in self.events() if event.z_before != event.z_after]
+        """Events that move an output, one for each related pin, output edges and side state."""
+        return [event for event in self.events() if event.switching]
 
     def quiet(self):
-        """Events where an input moves and Z holds."""
-        return [event for event in self.events() if event.z_before == event.z_after]
+        """Events where an input moves and every output holds."""
+        return [event for event in self.events() if not event.switching]
 
     def statetable(self):
-        """Rows of Liberty's statetable: input levels, and L, H or N for the next state."""
+        """Rows of Liberty's statetable: input levels, and L, H or N for each output's next level.
+
+        A vector that does not decide the outputs must hold them from every state that reaches it.
+        """
+        reachable = self.states()
         rows = []
         for vector in itertools.product((0, 1), repeat=len(self.inputs)):
             decided = self.decided(vector)
-            if decided is None and any(self.settle(vector, z) != z for z in (0, 1)):
-                raise CellError(f"{self.name} at {vector} neither decides nor holds its output")
-            rows.append((tuple("LH"[level] for level in vector), "N" if decided is None else "LH"[decided]))
+            if decided is None:
+                starts = [state for (moved, state) in reachable if moved == vector]
+                if not starts or any(self.settle(vector, state) != state for state in starts):
+                    raise CellError(f"{self.name} at {vector} neither decides nor holds its outputs")
+            after = ("N",) * len(self.outputs) if decided is None else tuple("LH"[level] for level in decided)
+            rows.append((tuple("LH"[level] for level in vector), after))
         return rows
 
 
@@ -84,9 +93,10 @@ class Event:
     path: tuple
     pin: str
     after: tuple
-    z_before: int
-    z_after: int
+    state_before: tuple
+    state_after: tuple
     inputs: tuple
+    outputs: tuple
 
     @property
     def before(self):
@@ -98,6 +108,11 @@ class Event:
         return self.after[self.inputs.index(self.pin)]
 
     @property
+    def switching(self):
+        """{output: its new level} for the outputs that move."""
+        return {name: new for name, old, new in zip(self.outputs, self.state_before, self.state_after) if old != new}
+
+    @property
     def side(self):
         """The other inputs' levels, as a Liberty when."""
         return "&".join(("" if level else "!") + name for name, level in zip(self.inputs, self.before) if name != self.pin) or "1"
@@ -105,7 +120,7 @@ class Event:
     @property
     def label(self):
         word = "rise" if self.edge else "fall"
-        return f"{self.pin}_{word}_" + "".join(map(str, self.before)) + str(self.z_before)
+        return f"{self.pin}_{word}_" + "".join(map(str, self.before)) + "".join(map(str, self.state_before))
 
 
 WORDS = {2: "two", 3: "three"}
@@ -113,20 +128,34 @@ WORDS = {2: "two", 3: "three"}
 
 def c_element(name, inputs):
     every, some = " & ".join(inputs), " | ".join(inputs)
-    return Cell(name, tuple(inputs), "Z",
-                lambda levels: int(all(levels[pin] for pin in inputs) or levels["Z"] and any(levels[pin] for pin in inputs)),
-                f"({every}) | (state & ({some}))",
+    return Cell(name, tuple(inputs), ("Z",),
+                lambda levels: (int(all(levels[pin] for pin in inputs) or levels["Z"] and any(levels[pin] for pin in inputs)),),
+                f"state_z = ({every}) | (state_z & ({some}));",
                 f"{WORDS[len(inputs)]}-input Muller C-element, Z = {' '.join(inputs)} + Z ({' + '.join(inputs)})",
-                ("z_n",))
+                (("z_n", "Z"),))
 
 
 def plus_element(name):
     """Z = A (P + Z): P takes part in Z's rise only."""
-    return Cell(name, ("A", "P"), "Z", lambda levels: int(levels["A"] and (levels["P"] or levels["Z"])),
-                "A & (P | state)", "asymmetric C-element, Z = A (P + Z), P acting on the rising edge only", ("z_n",))
+    return Cell(name, ("A", "P"), ("Z",), lambda levels: (int(levels["A"] and (levels["P"] or levels["Z"])),),
+                "state_z = A & (P | state_z);", "asymmetric C-element, Z = A (P + Z), P acting on the rising edge only",
+                (("z_n", "Z"),))
 
 
-CELLS = {cell.name: cell for cell in [c_element("ub_c2_1", ("A", "B")), plus_element("ub_ac2p_1")]}
+def mutex(name):
+    """Two requests, two grants, never both high; the grant held keeps its place until its request falls.
+
+    Both requests rising at once from no grant is the metastable case, which single moves never reach.
+    """
+    return Cell(name, ("R1", "R2"), ("G1", "G2"),
+                lambda levels: (int(levels["R1"] and not levels["G2"]), int(levels["R2"] and not levels["G1"])),
+                "if (!R1) state_g1 = 1'b0;\nif (!R2) state_g2 = 1'b0;\n"
+                "if (R1 && state_g2 !== 1'b1) state_g1 = 1'b1;\nif (R2 && state_g1 !== 1'b1) state_g2 = 1'b1;",
+                "two-way mutual exclusion element, first request wins, G1 and G2 never both high",
+                (("o1", "G1"), ("o2", "G2")))
+
+
+CELLS = {cell.name: cell for cell in [c_element("ub_c2_1", ("A", "B")), plus_element("ub_ac2p_1"), mutex("ub_mutex2_1")]}
 
 
 def cell(name):

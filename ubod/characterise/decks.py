@@ -130,64 +130,69 @@ def node(port):
 
 
 def timed_deck(cell, corner, netlist, runs):
-    """Every run of the cell at the corner, each followed by its measures."""
+    """Every run of the cell at the corner, each followed by its measures. Every output takes the run's load."""
     order = ports(netlist, cell.name)
     supplies = {"VDD": corner.vdd, "VSS": 0.0}
-    missing = [port for port in [*cell.inputs, cell.output, *supplies] if port not in order]
+    missing = [port for port in [*cell.inputs, *cell.outputs, *supplies] if port not in order]
     if missing:
         raise DeckError(f"{netlist}: {cell.name} has no port {', '.join(missing)}")
-    out = node(cell.output)
     lines = [f"* {cell.name} at {corner.name}: delay, slew, energy and pin charge", *header(corner, netlist),
              f"xdut {' '.join(map(node, order))} {cell.name}",
              *(f"v{node(port)} {node(port)} 0 {volts:g}" for port, volts in supplies.items()),
              *(f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs),
-             f"cload {out} 0 1f", f".option {OPTIONS}", ".control"]
+             *(f"cload_{node(output)} {node(output)} 0 1f" for output in cell.outputs), f".option {OPTIONS}", ".control"]
     for number, run in enumerate(runs):
         event, vdd = run.event, corner.vdd
         _, edge, end = run.times()
         pin, rising = node(event.pin), event.edge
         lines += [f"alter @v{node(name)}[pwl] = [ {points} ]" for name, points in run.sources(vdd).items()]
-        lines += [f"alter cload = {run.load:.6g}", f"tran {STEP:.4g} {end + STEP:.6g} 0 {LARGEST:.4g}"]
+        lines += [f"alter cload_{node(output)} = {run.load:.6g}" for output in cell.outputs]
+        lines.append(f"tran {STEP:.4g} {end + STEP:.6g} 0 {LARGEST:.4g}")
         word = "rise" if rising else "fall"
         after = f"td={edge:.6e}"
         prefix = f"r{number}_"
-        if event.z_before != event.z_after:
-            z_word = "rise" if event.z_after else "fall"
-            first, second = (LOWER, UPPER) if event.z_after else (UPPER, LOWER)
-            lines += [f"meas tran {prefix}delay trig v({pin}) val={MIDDLE * vdd:.6g} {word}=1 {after} targ v({out}) val={MIDDLE * vdd:.6g} {z_word}=1 {after}",
-                      f"meas tran {prefix}slew trig v({out}) val={first * vdd:.6g} {z_word}=1 {after} targ v({out}) val={second * vdd:.6g} {z_word}=1 {after}"]
+        for output, level in event.switching.items():
+            out, out_word = node(output), "rise" if level else "fall"
+            first, second = (LOWER, UPPER) if level else (UPPER, LOWER)
+            lines += [f"meas tran {prefix}delay_{out} trig v({pin}) val={MIDDLE * vdd:.6g} {word}=1 {after} "
+                      f"targ v({out}) val={MIDDLE * vdd:.6g} {out_word}=1 {after}",
+                      f"meas tran {prefix}slew_{out} trig v({out}) val={first * vdd:.6g} {out_word}=1 {after} "
+                      f"targ v({out}) val={second * vdd:.6g} {out_word}=1 {after}"]
         lines += [f"meas tran {prefix}qvdd integ i(vvdd) from={edge:.6e} to={end:.6e}",
                   f"meas tran {prefix}ivdd find i(vvdd) at={end:.6e}",
                   f"meas tran {prefix}qpin integ i(v{pin}) from={edge:.6e} to={end:.6e}",
                   f"meas tran {prefix}ipin find i(v{pin}) at={end:.6e}",
-                  f"meas tran {prefix}zend find v({out}) at={end:.6e}",
+                  *(f"meas tran {prefix}end_{node(output)} find v({node(output)}) at={end:.6e}" for output in cell.outputs),
                   "destroy all"]
     return "\n".join([*lines, "quit", ".endc", ".end"]) + "\n"
 
 
 def leakage_deck(cell, corner, netlist, states):
-    """One instance for each (input vector, Z) state with its own supply, Z and its inverted nets started at their levels.
+    """One instance for each (input vector, outputs) state with its own supply, the outputs and their inverted nets
+    started at their levels.
 
     The output alone does not pick the held state: at tt -40 C the operating point of a C-element holding Z = 0
     came out at Z = 1 with only v(Z) given.
     """
     order = ports(netlist, cell.name)
     words = set(netlist.read_text().lower().split())
-    missing = [net for net in cell.inverted if net.lower() not in words]
+    missing = [net for net, _ in cell.inverted if net.lower() not in words]
     if missing:
         raise DeckError(f"{netlist} has no net {', '.join(missing)}, which holds {cell.name}'s state")
     lines = [f"* {cell.name} at {corner.name}: leakage in every state", *header(corner, netlist)]
-    for number, (vector, z) in enumerate(states):
+    for number, (vector, state) in enumerate(states):
         levels = dict(zip(cell.inputs, vector)) | {"VDD": 1, "VSS": 0}
+        held = dict(zip(cell.outputs, state))
         nets = {port: f"s{number}_{node(port)}" for port in order}
         lines.append(f"xs{number} {' '.join(nets.values())} {cell.name}")
         lines += [f"vs{number}_{node(port)} {nets[port]} 0 {level * corner.vdd:g}" for port, level in levels.items()]
-        lines.append(f".nodeset v({nets[cell.output]})={z * corner.vdd:g}")
-        lines += [f".nodeset v(xs{number}.{net.lower()})={(1 - z) * corner.vdd:g}" for net in cell.inverted]
+        lines += [f".nodeset v({nets[output]})={level * corner.vdd:g}" for output, level in held.items()]
+        lines += [f".nodeset v(xs{number}.{net.lower()})={(1 - held[output]) * corner.vdd:g}" for net, output in cell.inverted]
     lines += [f".option {OPTIONS}", ".control", "op"]
-    for number, (vector, z) in enumerate(states):
+    for number, (vector, state) in enumerate(states):
         powered = [port for port in [*cell.inputs, "VDD"] if port == "VDD" or vector[cell.inputs.index(port)]]
         total = " + ".join(f"i(vs{number}_{node(port)})" for port in powered)
-        lines += [f"let s{number}_power = -{corner.vdd:g} * ({total})", f"print s{number}_power",
-                  f"let s{number}_z = v(s{number}_{node(cell.output)})", f"print s{number}_z"]
+        lines += [f"let s{number}_power = -{corner.vdd:g} * ({total})", f"print s{number}_power"]
+        for output in cell.outputs:
+            lines += [f"let s{number}_{node(output)} = v(s{number}_{node(output)})", f"print s{number}_{node(output)}"]
     return "\n".join([*lines, "quit", ".endc", ".end"]) + "\n"

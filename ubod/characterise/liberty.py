@@ -30,9 +30,18 @@ def area(lef):
     return float(match[1]) * float(match[2])
 
 
+def nodes(cell):
+    """The statetable's internal node for each output: IQ for one, IQ1, IQ2 for more."""
+    if len(cell.outputs) == 1:
+        return {cell.outputs[0]: "IQ"}
+    return {output: f"IQ{number}" for number, output in enumerate(cell.outputs, start=1)}
+
+
 def statetable(cell):
-    rows = ", ".join(f"{' '.join(levels)} : - : {after}" for levels, after in cell.statetable())
-    return [f"    statetable (\"{' '.join(cell.inputs)}\", \"IQ\") {{", f"      table : \"{rows}\";", "    }"]
+    held = " ".join("-" for _ in cell.outputs)
+    rows = ", ".join(f"{' '.join(levels)} : {held} : {' '.join(after)}" for levels, after in cell.statetable())
+    names = " ".join(nodes(cell).values())
+    return [f"    statetable (\"{' '.join(cell.inputs)}\", \"{names}\") {{", f"      table : \"{rows}\";", "    }"]
 
 
 def cell_group(cell, result, lef):
@@ -57,22 +66,25 @@ def cell_group(cell, result, lef):
                     lines += table(kind, "energy_slew", edges[edge], 1e-12, "        ")
             lines.append("      }")
         lines.append("    }")
-    lines += [f"    pin ({cell.output}) {{", "      direction : output;", "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-              "      state_function : \"IQ\";", "      internal_node : \"IQ\";",
-              f"      max_capacitance : {decks.LOADS[-1] / 1e-12:g};"]
-    for arc in result.arcs:
-        word = "rise" if arc.edge else "fall"
-        lines += ["      timing () {", f"        related_pin : \"{arc.related}\";", "        timing_sense : positive_unate;",
-                  "        timing_type : combinational;", f"        when : \"{arc.when}\";", f"        sdf_cond : \"{sdf(arc.when)}\";"]
-        lines += table(f"cell_{word}", "delay_slew_load", arc.delay, 1e-9, "        ")
-        lines += table(f"{word}_transition", "delay_slew_load", arc.slew, 1e-9, "        ")
-        lines.append("      }")
-    for arc in result.arcs:
-        word = "rise" if arc.edge else "fall"
-        lines += ["      internal_power () {", f"        related_pin : \"{arc.related}\";", f"        when : \"{arc.when}\";"]
-        lines += table(f"{word}_power", "energy_slew_load", arc.energy, 1e-12, "        ")
-        lines.append("      }")
-    return lines + ["    }", "  }"]
+    for output, node in nodes(cell).items():
+        lines += [f"    pin ({output}) {{", "      direction : output;", "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f"      state_function : \"{node}\";", f"      internal_node : \"{node}\";",
+                  f"      max_capacitance : {decks.LOADS[-1] / 1e-12:g};"]
+        arcs = [arc for arc in result.arcs if arc.pin == output]
+        for arc in arcs:
+            word = "rise" if arc.edge else "fall"
+            lines += ["      timing () {", f"        related_pin : \"{arc.related}\";", f"        timing_sense : {arc.sense};",
+                      "        timing_type : combinational;", f"        when : \"{arc.when}\";", f"        sdf_cond : \"{sdf(arc.when)}\";"]
+            lines += table(f"cell_{word}", "delay_slew_load", arc.delay, 1e-9, "        ")
+            lines += table(f"{word}_transition", "delay_slew_load", arc.slew, 1e-9, "        ")
+            lines.append("      }")
+        for arc in arcs:
+            word = "rise" if arc.edge else "fall"
+            lines += ["      internal_power () {", f"        related_pin : \"{arc.related}\";", f"        when : \"{arc.when}\";"]
+            lines += table(f"{word}_power", "energy_slew_load", arc.energy, 1e-12, "        ")
+            lines.append("      }")
+        lines.append("    }")
+    return lines + ["  }"]
 
 
 def sdf(when):

@@ -5,7 +5,7 @@ from pathlib import Path
 from . import decks
 from .run import RunError, measures, pool
 
-# Z must end each run this close to its rail, as a share of VDD
+# outputs must end each run this close to their rails, as a share of VDD
 SETTLED = 0.01
 
 
@@ -13,11 +13,12 @@ SETTLED = 0.01
 class Arc:
     pin: str
     related: str
-    edge: int  # 1 where Z rises
+    edge: int  # 1 where the output rises
     when: str
+    sense: str  # positive_unate where the output moves the way the related pin does
     delay: list  # [slew][load], seconds
     slew: list
-    energy: list  # joules, the load's C VDD^2 taken out of a rising Z
+    energy: list  # joules, shared among the outputs that move, the load's C VDD^2 taken out of a rising one
 
 
 @dataclasses.dataclass
@@ -31,14 +32,14 @@ class Result:
 
 
 def run_names(number, event):
-    names = ["qvdd", "ivdd", "qpin", "ipin", "zend"]
-    if event.z_before != event.z_after:
-        names += ["delay", "slew"]
+    names = ["qvdd", "ivdd", "qpin", "ipin", *(f"end_{decks.node(output)}" for output in event.outputs)]
+    for output in event.switching:
+        names += [f"delay_{decks.node(output)}", f"slew_{decks.node(output)}"]
     return [f"r{number}_{name}" for name in names]
 
 
-def when(cell, vector, z):
-    levels = [*zip(cell.inputs, vector), (cell.output, z)]
+def when(cell, vector, state):
+    levels = [*zip(cell.inputs, vector), *zip(cell.outputs, state)]
     return "&".join(("" if level else "!") + name for name, level in levels)
 
 
@@ -58,17 +59,19 @@ def read_timed(cell, corner, runs, text):
     vdd, points = corner.vdd, {}
     for number, run in enumerate(runs):
         value = {name.split("_", 1)[1]: found[name] for name in run_names(number, run.event)}
-        rail = run.event.z_after * vdd
-        if abs(value["zend"] - rail) > SETTLED * vdd:
-            raise RunError(f"{cell.name} at {corner.name}: Z ends at {value['zend']:.4g} V, not {rail:g} V, "
-                           f"after {run.event.label} at slew {run.slew:.3g} s, load {run.load:.3g} F")
+        for output, level in zip(cell.outputs, run.event.state_after):
+            ended = value[f"end_{decks.node(output)}"]
+            if abs(ended - level * vdd) > SETTLED * vdd:
+                raise RunError(f"{cell.name} at {corner.name}: {output} ends at {ended:.4g} V, not {level * vdd:g} V, "
+                               f"after {run.event.label} at slew {run.slew:.3g} s, load {run.load:.3g} F")
         _, edge, end = run.times()
         window = end - edge
         value["supply"] = -vdd * (value["qvdd"] - value["ivdd"] * window)
         value["charge"] = abs(value["qpin"])
-        for kind in ("delay", "slew"):
-            if kind in value and value[kind] <= 0:
-                raise RunError(f"{cell.name} at {corner.name}: {kind} {value[kind]:.4g} s is not positive for {run.event.label}")
+        for name, figure in value.items():
+            if name.startswith(("delay_", "slew_")) and figure <= 0:
+                raise RunError(f"{cell.name} at {corner.name}: {name.replace('_', ' of ')} {figure:.4g} s is not positive "
+                               f"for {run.event.label}")
         points[run.event, run.slew, run.load] = value
     return points
 
@@ -86,12 +89,17 @@ def assemble(cell, corner, runs, timed_text, states, leakage_text):
     vdd = corner.vdd
     arcs = []
     for event in cell.arcs():
-        rising = event.z_after
         grid = [[points[event, slew, load] for load in decks.LOADS] for slew in decks.SLEWS]
-        arcs.append(Arc(cell.output, event.pin, rising, event.side,
-                        [[value["delay"] for value in row] for row in grid],
-                        [[value["slew"] for value in row] for row in grid],
-                        [[value["supply"] - rising * load * vdd ** 2 for value, load in zip(row, decks.LOADS)] for row in grid]))
+        moving = event.switching
+        rising = sum(moving.values())
+        energy = [[(value["supply"] - rising * load * vdd ** 2) / len(moving) for value, load in zip(row, decks.LOADS)]
+                  for row in grid]
+        for output, level in moving.items():
+            out = decks.node(output)
+            sense = "positive_unate" if level == event.edge else "negative_unate"
+            arcs.append(Arc(output, event.pin, level, event.side, sense,
+                            [[value[f"delay_{out}"] for value in row] for row in grid],
+                            [[value[f"slew_{out}"] for value in row] for row in grid], energy))
     input_energy = {}
     for event in cell.quiet():
         energies = [points[event, slew, decks.LOADS[0]]["supply"] for slew in decks.SLEWS]
@@ -107,15 +115,17 @@ def assemble(cell, corner, runs, timed_text, states, leakage_text):
 
 
 def read_leakage(cell, corner, states, text):
-    expected = [f"s{number}_{kind}" for number in range(len(states)) for kind in ("power", "z")]
+    expected = [f"s{number}_{kind}" for number in range(len(states)) for kind in ("power", *map(decks.node, cell.outputs))]
     found = measures(text, expected)
     leakage = {}
-    for number, (vector, z) in enumerate(states):
-        level = found[f"s{number}_z"]
-        if abs(level - z * corner.vdd) > SETTLED * corner.vdd:
-            raise RunError(f"{cell.name} at {corner.name}: the leakage state {when(cell, vector, z)} lost its level ({level:.4g} V)")
+    for number, (vector, state) in enumerate(states):
+        for output, level in zip(cell.outputs, state):
+            held = found[f"s{number}_{decks.node(output)}"]
+            if abs(held - level * corner.vdd) > SETTLED * corner.vdd:
+                raise RunError(f"{cell.name} at {corner.name}: the leakage state {when(cell, vector, state)} lost its level "
+                               f"on {output} ({held:.4g} V)")
         power = found[f"s{number}_power"]
         if power <= 0:
-            raise RunError(f"{cell.name} at {corner.name}: leakage {power:.4g} W in state {when(cell, vector, z)} is not positive")
-        leakage[when(cell, vector, z)] = power
+            raise RunError(f"{cell.name} at {corner.name}: leakage {power:.4g} W in state {when(cell, vector, state)} is not positive")
+        leakage[when(cell, vector, state)] = power
     return leakage
