@@ -59,15 +59,15 @@ The benches in benches/ are ngspice decks that signoff runs on the extracted net
 
 ## CI time
 
-.ci/run installs, builds, characterises, tests and signs off, and prints signoff/pending. The plan's budget is 60 minutes on 2 cores. The times below are from the latest run of .ci/run on a fresh clone, held to 2 cores with taskset and started with an empty HOME. The install stage found the Python packages already installed. Installing them into an empty virtual environment from PyPI took 12 s more on this machine.
+.ci/run installs, builds, characterises, tests and signs off, and prints signoff/pending. The plan's budget is 60 minutes on 2 cores. The times below are from the run of .ci/run on a fresh clone of commit 3c7e207, held to 2 cores with taskset and started with an empty HOME, while nothing else ran on those cores. The install stage found the Python packages already installed. Installing them into an empty virtual environment from PyPI took 12 s more on this machine.
 
 | Stage | Plan budget on 2 cores | Latest CI run |
 |---|---|---|
-| install | 3 min | 11 s |
-| layout, LEF and extraction (ub_c2_1, ub_ac2p_1) | 2 min for ten cells | 2 s |
-| characterisation (two cells at three corners, with their extraction run again) | 15 min for ten cells | 63 s |
-| unit tests and the FIFO in Icarus | | 23 s |
-| block place and route (ub_fifo4, 65 cells) | 8 min | 153 s |
-| signoff (two cells, the kit bench, the routed block and four faults) | 26 min with benches and faults | 88 s |
+| install | 3 min | 10 s |
+| layout, LEF and extraction (ub_c2_1, ub_ac2p_1) | 2 min for ten cells | 3 s |
+| characterisation (two cells at three corners, with their extraction run again) | 15 min for ten cells | 57 s |
+| unit tests and the FIFO in Icarus | | 35 s |
+| block place and route (ub_fifo4, 65 cells) | 8 min | 161 s |
+| signoff (two cells, the kit bench, the routed block and four faults) | 26 min with benches and faults | 108 s |
 
 ub_c2_1 takes 140 timed runs a corner (4 arcs at 25 grid points and 8 input moves at 5 slews), about 0.16 s each, so its three corners cost about 70 s of one core. ub_ac2p_1 takes 130 runs on 8 transistors and costs a little less. If every cell cost what ub_c2_1 does, ten cells would take about 6 minutes on 2 cores. The cells still to come have more arcs and more transistors, though. Counting each cell's runs from its function and weighting them by transistor count gives about 35 times ub_c2_1's work, or about 20 minutes on 2 cores, which is over the plan's 15 minutes. The three-input cells, ub_dor2_1 and ub_hsctl_1 make up most of it. The counts for ub_mutex2_1 and ub_hsctl_1 are guesses, since the characteriser does not yet handle cells with more than one output.
