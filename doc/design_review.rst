@@ -64,7 +64,7 @@ First review
      - Mutex handover, R1 released while R2 waits. The overlap reaches 0.36 V with 20 fF on G1 at tt.
      - medium
      - Break-before-make grants, or a max_capacitance on G1 and G2 where the row holds. The bench covers handovers in both orders.
-     - Not built yet. The mutex_overlap row will cover it, with the load pairs of the second review's case 3.
+     - ub_mutex2_1 has its schematic, with buffered grants interlocked at the pins. On that schematic studies/mutex_sizing holds the overlap under 7.4 percent of VDD with every load pair up to 300 fF at the three CI corners, and up to 376 fF at ff_1p32V_125C. The cell is not drawn yet, and the mutex_overlap row on its extracted netlist will cover it.
    * - O5, B1
      - CI on 2 cores with full 7 by 7 tables would take about 68 minutes against a 60-minute limit.
      - high

@@ -46,7 +46,8 @@ def copy_project(folder):
 
 def simulate(folder, kit):
     """Compile and run as make icarus does, and return what vvp printed."""
-    cells = sorted(folder.glob("cells/*/"))
+    # a cell with a schematic but no Verilog model yet is not built, as make icarus leaves it out too
+    cells = sorted(cell for cell in folder.glob("cells/*/") if (cell / f"{cell.name}.v").is_file())
     sources = ["block/ub_fifo4/tb_ub_fifo4.v", "block/ub_fifo4/ub_fifo4.v"]
     sources += [f"cells/{cell.name}/{cell.name}.v" for cell in cells]
     compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", "ub_fifo4.vvp", *sources, *map(str, kit)],

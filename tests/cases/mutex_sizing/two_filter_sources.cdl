@@ -1,0 +1,6 @@
+* ub_mutex2_1 with two PMOS matching G1's filter device
+.SUBCKT ub_mutex2_1 R1 R2 G1 G2 VDD VSS
+MP9 F1 O1 F1_SOURCE VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MP15 F1 O1 F1_SOURCE VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MP10 F2 O2 F2_SOURCE VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+.ENDS
