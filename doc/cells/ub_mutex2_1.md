@@ -56,7 +56,7 @@ We tried four other sizings on the way, each run through the study's load search
 | ss_1p08V_125C | 2.36 % | 645.0 fF | 15.5 fs | 70.5 ps | 642 ps |
 | ff_1p32V_125C | 7.36 % | 376.0 fF | 15.5 fs | 23.7 ps | 275 ps |
 
-These figures come from `python3 studies/mutex_sizing/run.py` on the schematic without layout parasitics (42 decks, 723 s on 8 cores in the latest run). The worst overlap is over arrivals from 100 ps to 1 fs apart and handovers, in both orders, with all four load pairs of 1 fF and 300 fF. In every case it was a handover from a 300 fF old grant to a 1 fF new one. The largest load is the greatest old-grant load, with the new grant at 1 fF, at which the overlap stays within the row's 10 percent of VDD. The offset is the lead that the request of the 300 fF grant needs to win, and with equal loads it is within 0.012 fs of zero. Tau misses the mutex_tau stretch row's 40 ps at ss.
+These figures come from `python3 studies/mutex_sizing/run.py` on the schematic without layout parasitics (42 decks, 723 s on 8 cores in the latest run). The worst overlap is over arrivals from 100 ps to 1 fs apart and handovers, in both orders, with all four load pairs of 1 fF and 300 fF. In every case it was a handover from a 300 fF old grant to a 1 fF new one. The largest load is the greatest old-grant load, with the new grant at 1 fF, at which the overlap stays within the specification's 10 percent of VDD. The offset is the lead that the request of the 300 fF grant needs to win, and with equal loads it is within 0.012 fs of zero. At ss tau misses the 40 ps of the specification's stretch row mutex_tau.
 
 We recommend a max_capacitance of 300 fF on G1 and G2 at every corner, the library's usual value. The schematic holds the row up to 376 fF at ff, and that margin of about 25 percent is left for the layout's parasitics. The mutex bench has to confirm it on the extracted netlist before Liberty carries it.
 
