@@ -13,6 +13,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+
+# the shared figure reader sits one folder up
+sys.path.insert(0, str(HERE.parent))
+import figures as shared_figures  # noqa: E402
+from figures import StudyError, need  # noqa: E402
 REPOSITORY = HERE.parents[1]
 SCHEMATIC = REPOSITORY / "cells/ub_mutex2_1/ub_mutex2_1.cdl"
 LIMITS = REPOSITORY / "signoff/ubod.limits.toml"
@@ -58,16 +63,11 @@ SETTLED = 0.9
 RELEASED = 0.1
 
 PREFIXES = ("arrival", "handover", "offset", "largest_load", "faults")
-FIGURE = re.compile(r"^((?:" + "|".join(PREFIXES) + r")(?:\.[A-Za-z0-9_]+)+) =[ \t]*(.*?)\s*$")
 NGSPICE_FAILURES = re.compile(
     r"^Error on line|Unable to find definition|no simulations run|incomplete or empty netlist"
     r"|Could not find include file|timestep too small|Transient solution failed",
     re.MULTILINE,
 )
-
-
-class StudyError(Exception):
-    pass
 
 
 def runs(variants=False):
@@ -88,43 +88,7 @@ def runs(variants=False):
 # Figures printed by the decks
 
 def read_figures(text):
-    """The deck's name = value lines; an empty value means the measurement found nothing."""
-    figures = {}
-    for line in text.splitlines():
-        if not line.startswith(PREFIXES):
-            continue
-        match = FIGURE.match(line)
-        if not match:
-            raise StudyError(f"unparsed figure line {line!r}")
-        name, value = match.groups()
-        if name in figures:
-            raise StudyError(f"{name} printed twice")
-        if value == "":
-            figures[name] = None
-            continue
-        try:
-            number = float(value)
-        except ValueError:
-            raise StudyError(f"{name} = {value!r} is not a number") from None
-        if not math.isfinite(number):
-            raise StudyError(f"{name} = {value!r} is not finite")
-        figures[name] = number
-    if not figures:
-        raise StudyError("the deck printed no figures")
-    return figures
-
-
-def need(figures, name):
-    value = maybe(figures, name)
-    if value is None:
-        raise StudyError(f"{name} was not measured")
-    return value
-
-
-def maybe(figures, name):
-    if name not in figures:
-        raise StudyError(f"the deck did not print {name}")
-    return figures[name]
+    return shared_figures.read_figures(text, PREFIXES, PREFIXES)
 
 
 def winner(g1, g2, supply, what):

@@ -1,6 +1,5 @@
 """Second design review: run the study decks and judge each case."""
 import argparse
-import math
 import os
 import re
 import shutil
@@ -12,6 +11,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+
+# the shared figure reader sits one folder up
+sys.path.insert(0, str(HERE.parent))
+import figures as shared_figures  # noqa: E402
+from figures import StudyError, maybe, need  # noqa: E402
 REPOSITORY = HERE.parents[1]
 SCHEMATIC = REPOSITORY / "cells/ub_c2_1/ub_c2_1.cdl"
 LIMITS = REPOSITORY / "signoff/ubod.limits.toml"
@@ -47,7 +51,6 @@ CASE3_EQUAL = ("g1_1f_g2_1f", "g1_300f_g2_300f")
 # X0, Y0, X1, Y1, X2, Y2 and X3 lie between RIN0 and LT3.
 CASE2_C_STAGES_TO_LAST = 7
 
-FIGURE = re.compile(r"^(case\d(?:\.[A-Za-z0-9_]+)+) =[ \t]*(.*?)\s*$")
 NGSPICE_FAILURES = re.compile(
     r"^Error on line|Unable to find definition|no simulations run|incomplete or empty netlist"
     r"|Could not find include file|timestep too small|Transient solution failed",
@@ -55,50 +58,10 @@ NGSPICE_FAILURES = re.compile(
 )
 
 
-class StudyError(Exception):
-    pass
-
-
 # Figures printed by the decks
 
 def read_figures(text):
-    """The deck's name = value lines; an empty value means the measurement found nothing."""
-    figures = {}
-    for line in text.splitlines():
-        if not line.startswith("case"):
-            continue
-        match = FIGURE.match(line)
-        if not match:
-            raise StudyError(f"unparsed figure line {line!r}")
-        name, value = match.groups()
-        if name in figures:
-            raise StudyError(f"{name} printed twice")
-        if value == "":
-            figures[name] = None
-            continue
-        try:
-            number = float(value)
-        except ValueError:
-            raise StudyError(f"{name} = {value!r} is not a number") from None
-        if not math.isfinite(number):
-            raise StudyError(f"{name} = {value!r} is not finite")
-        figures[name] = number
-    if not figures:
-        raise StudyError("the deck printed no figures")
-    return figures
-
-
-def need(figures, name):
-    value = maybe(figures, name)
-    if value is None:
-        raise StudyError(f"{name} was not measured")
-    return value
-
-
-def maybe(figures, name):
-    if name not in figures:
-        raise StudyError(f"the deck did not print {name}")
-    return figures[name]
+    return shared_figures.read_figures(text, ("case",), (r"case\d",))
 
 
 # Kit Liberty
