@@ -54,7 +54,7 @@ def test_table_matches_deck(table, deck_path):
 
 
 @pytest.mark.parametrize("step", [GRID, -GRID])
-@pytest.mark.parametrize("name", ["M1.b", "Cnt.a", "grid"])
+@pytest.mark.parametrize("name", ["M1.b", "Cnt.a", "grid", "Mn.c1"])
 def test_table_value_one_grid_step_off_fails(tmp_path, deck_path, name, step):
     mismatches = deck.compare(shifted_table(tmp_path, name, step), deck_path)
     assert len(mismatches) == 1 and mismatches[0].startswith(f"{name}:")
@@ -80,6 +80,46 @@ def test_table_name_missing_from_deck_fails(tmp_path, deck_path):
 def test_deck_without_entry_fails(tmp_path, table, deck_path):
     path = edited_deck(tmp_path, deck_path, V1_c1=None)
     assert deck.compare(table, path) == ["V1.c1: deck has no V1_c1"]
+
+
+# Mn.c1 is held only by the rule file, which prints each limit with its rule's name.
+
+@pytest.fixture(scope="module")
+def rule_deck_text():
+    path = deck.kit_file(deck.RULE_DECK)
+    assert path.is_file(), f"kit rule deck {path} not found"
+    return path.read_text()
+
+
+def rule_deck(tmp_path, text):
+    path = tmp_path / "rules.drc"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("limit", ["0.045", "0.055"])
+def test_rule_deck_limit_one_grid_step_off_fails(tmp_path, table, deck_path, rule_deck_text, limit):
+    text = rule_deck_text.replace("rule M2.c can be applied.) = 0.05", f"rule M2.c can be applied.) = {limit}")
+    assert f") = {limit}" in text
+    mismatches = deck.compare(table, deck_path, rule_deck(tmp_path, text))
+    assert mismatches == [f"Mn.c1: table 0.05, rule deck M2.c1 = {float(limit)}"]
+
+
+def test_rule_deck_without_the_rule_fails(tmp_path, table, deck_path, rule_deck_text):
+    text = rule_deck_text.replace('output("M2.c1"', 'output("M2.c9"')
+    assert deck.compare(table, deck_path, rule_deck(tmp_path, text)) == ["Mn.c1: rule deck prints no M2.c1"]
+
+
+def test_rule_deck_limit_not_a_number_fails(tmp_path, table, deck_path, rule_deck_text):
+    text = rule_deck_text.replace("rule M2.c can be applied.) = 0.05", "rule M2.c can be applied.) = 0.o5")
+    assert deck.compare(table, deck_path, rule_deck(tmp_path, text)) == ["Mn.c1: rule deck prints no M2.c1"]
+
+
+@pytest.mark.parametrize("text", [None, "# no rules here\n"])
+def test_unreadable_rule_deck_raises(tmp_path, table, deck_path, text):
+    path = tmp_path / "rules.drc" if text is None else rule_deck(tmp_path, text)
+    with pytest.raises(deck.DeckError, match="rule deck"):
+        deck.compare(table, deck_path, path)
 
 
 def test_missing_deck_raises(tmp_path, table):

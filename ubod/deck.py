@@ -9,6 +9,7 @@ from pathlib import Path
 from .rules import kit_file
 
 DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+RULE_DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
 DOCUMENT = "ihp-sg13g2/libs.doc/doc/SG13G2_os_layout_rules.pdf"
 
 # Values in the deck and the document are written to the nm, so any
@@ -42,16 +43,44 @@ def read_deck(path):
     return deck["drc_rules"]
 
 
-def compare(rules, deck_json_path=None):
-    """Mismatches between the [rules] table and the deck's drc_rules, one line each."""
+def read_rule_deck(path):
+    """Limit of each rule that the deck's rule file prints, keyed by the rule's output name."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DeckError(f"cannot read rule deck {path}: {error}") from None
+    limits = {}
+    for match in re.finditer(r'output\("([^"]+)", *"[^"]*= *' + NUMBER + r'"\)', text):
+        limits[match.group(1)] = float(match.group(2))
+    if not limits:
+        raise DeckError(f"rule deck {path} prints no rule with its limit")
+    return limits
+
+
+def compare(rules, deck_json_path=None, rule_deck_path=None):
+    """Mismatches between the [rules] table and the deck's drc_rules, one line each.
+
+    An entry with a deck_rule is compared with the limit that the rule file prints
+    for that rule instead, for the few rules that the JSON does not hold.
+    """
     if deck_json_path is None:
         deck_json_path = kit_file(DECK)
     if not rules.rules:
         raise DeckError("rule table has no [rules] entries to compare")
     deck = read_deck(deck_json_path)
+    printed = None
 
     mismatches = []
     for name, entry in rules.rules.items():
+        if "deck_rule" in entry:
+            if printed is None:
+                printed = read_rule_deck(rule_deck_path or kit_file(RULE_DECK))
+            rule = entry["deck_rule"]
+            if rule not in printed:
+                mismatches.append(f"{name}: rule deck prints no {rule}")
+            elif not math.isclose(entry["value"], printed[rule], rel_tol=0, abs_tol=TOLERANCE):
+                mismatches.append(f"{name}: table {entry['value']}, rule deck {rule} = {printed[rule]}")
+            continue
         key = deck_key(name)
         if key not in deck:
             mismatches.append(f"{name}: deck has no {key}")

@@ -44,7 +44,9 @@ class Drawing:
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)
         self.metal = {}
+        self.metal2 = {}
         self.pin_points = {}
+        self.channels = []
 
     def units(self, value):
         grid = self.rules["grid"]
@@ -66,6 +68,32 @@ class Drawing:
         self.box("Metal1", x1, y1, x2, y2)
         self.metal.setdefault(net, db.Region()).insert(
             db.Box(self.units(x1), self.units(y1), self.units(x2), self.units(y2)))
+
+    def via1(self, net, x, y, along="x"):
+        """Via1 centred on (x, y), its Metal1 pad long ALONG x or y, and a Metal2 landing."""
+        r = self.rules
+        half = r["V1.a"] / 2
+        side, end = half + r["V1.c"], half + r["V1.c1"]
+        wide, high = (end, side) if along == "x" else (side, end)
+        self.box("Via1", x - half, y - half, x + half, y + half)
+        self.metal1(net, x - wide, y - high, x + wide, y + high)
+        landing = max(r["Mn.a"] / 2, half + r["Mn.c"])
+        self.metal2_box(net, x - landing, y - landing, x + landing, y + landing)
+
+    def metal2_box(self, net, x1, y1, x2, y2):
+        self.box("Metal2", x1, y1, x2, y2)
+        self.metal2.setdefault(net, db.Region()).insert(
+            db.Box(self.units(x1), self.units(y1), self.units(x2), self.units(y2)))
+
+    def jumper(self, net, x, y1, y2, along=("x", "x")):
+        """A Metal2 strip up the column x between Via1 at y1 and y2, for a net that Metal1 cannot carry."""
+        r = self.rules
+        low, high = sorted((y1, y2))
+        width = max(r["Mn.a"], r["V1.a"] + 2 * r["Mn.c"])
+        reach = r["V1.a"] / 2 + r["Mn.c1"]
+        self.via1(net, x, y1, along[0])
+        self.via1(net, x, y2, along[1])
+        self.metal2_box(net, x - width / 2, low - reach, x + width / 2, high + reach)
 
     # frame
 
@@ -112,23 +140,52 @@ class Drawing:
             nets.append(rest.pop() if rest else nets[-1])
         return nets
 
-    def row(self, names, gates, bottom=None, top=None):
+    def row(self, names, gates, bottom=None, top=None, lengths=None):
         """Activ of one row; each device's stripe is as tall as its width in the schematic.
 
-        NMOS rows hang from BOTTOM, PMOS rows from TOP. GATES are the gate centres.
+        NMOS rows hang from BOTTOM, PMOS rows from TOP. GATES are the gate centres and
+        LENGTHS the drawn gate lengths, Gat.a unless given; each must be its device's l.
+        Between stripes of one width the step lies midway between the gates' edges;
+        otherwise the wider stripe reaches Act.c past its gate, as the whole of its drain
+        or source must.
         """
         r = self.rules
-        edge = r["Cnt.c"] + r["Cnt.a"] + r["Cnt.f"] + r["Gat.a"] / 2
+        lengths = list(lengths) if lengths is not None else [r["Gat.a"]] * len(names)
+        contact = r["Cnt.c"] + r["Cnt.a"] + r["Cnt.f"]
+        widths = [self.schematic.device(name).width for name in names]
+
+        def step(index):
+            left_edge = gates[index] + lengths[index] / 2
+            right_edge = gates[index + 1] - lengths[index + 1] / 2
+            middle = (left_edge + right_edge) / 2
+            if abs(widths[index] - widths[index + 1]) < 1e-9:
+                return middle
+            if widths[index] > widths[index + 1]:
+                found = max(middle, left_edge + r["Act.c"])
+                narrow = right_edge - found
+            else:
+                found = min(middle, right_edge - r["Act.c"])
+                narrow = found - left_edge
+            if narrow < r["Gat.d"] - 1e-9:
+                raise LayoutError(f"{self.name}: {names[index]} and {names[index + 1]} are too close "
+                                  "for their step in width")
+            return found
+
         for index, name in enumerate(names):
             device = self.schematic.device(name)
-            left = gates[index] - edge if index == 0 else (gates[index - 1] + gates[index]) / 2
-            right = gates[index] + edge if index == len(names) - 1 else (gates[index] + gates[index + 1]) / 2
-            if abs(device.length - r["Gat.a"]) > 1e-9:
-                raise LayoutError(f"{self.name}: {name} has l={device.length}, only {r['Gat.a']} is drawn")
+            length = lengths[index]
+            if abs(device.length - length) > 1e-9:
+                raise LayoutError(f"{self.name}: {name} has l={device.length}, only {length} is drawn")
+            if length < r["Gat.a"] - 1e-9:
+                raise LayoutError(f"{self.name}: {name} is drawn {length} um long, under Gat.a")
+            left = gates[index] - length / 2 - contact if index == 0 else step(index - 1)
+            right = gates[index] + length / 2 + contact if index == len(names) - 1 else step(index)
             if bottom is not None:
-                self.box("Activ", left, bottom, right, bottom + device.width)
+                low, high = bottom, bottom + device.width
             else:
-                self.box("Activ", left, top - device.width, right, top)
+                low, high = top - device.width, top
+            self.box("Activ", left, low, right, high)
+            self.channels.append((name, gates[index], length, left, low, right, high))
 
     def columns(self, nmos, pmos):
         """Each NMOS shares its gate column with the PMOS below it in the list, so both need one gate net."""
@@ -156,15 +213,25 @@ class Drawing:
             raise LayoutError(f"{self.name}: NMOS row too narrow for a row wire to pass a contact")
         return found
 
-    def diffusion_columns(self, gates):
-        """Contact columns at both ends of the row and midway between gates."""
+    def diffusion_columns(self, gates, lengths=None):
+        """Contact columns at both ends of the row and midway between the gates' edges."""
         r = self.rules
-        outer = r["Gat.a"] / 2 + r["Cnt.f"] + r["Cnt.a"] / 2
-        middle = [(left + right) / 2 for left, right in zip(gates, gates[1:])]
-        return [gates[0] - outer, *middle, gates[-1] + outer]
+        lengths = list(lengths) if lengths is not None else [r["Gat.a"]] * len(gates)
+        outer = r["Cnt.f"] + r["Cnt.a"] / 2
+        middle = [(left + left_length / 2 + right - right_length / 2) / 2
+                  for left, right, left_length, right_length
+                  in zip(gates, gates[1:], lengths, lengths[1:])]
+        return [gates[0] - lengths[0] / 2 - outer, *middle, gates[-1] + lengths[-1] / 2 + outer]
 
-    def gate(self, x, y1, y2):
-        half = self.rules["Gat.a"] / 2
+    def contacted_pitch(self, left=None, right=None):
+        """Least distance between the centres of two gates with a diffusion contact between them."""
+        r = self.rules
+        left = r["Gat.a"] if left is None else left
+        right = r["Gat.a"] if right is None else right
+        return left / 2 + 2 * r["Cnt.f"] + r["Cnt.a"] + right / 2
+
+    def gate(self, x, y1, y2, length=None):
+        half = (self.rules["Gat.a"] if length is None else length) / 2
         self.box("GatPoly", x - half, y1, x + half, y2)
 
     def contact(self, net, x, y, metal=True):
@@ -197,14 +264,50 @@ class Drawing:
         grid = self.rules["grid"]
         self.pin_points[net] = (round(x / grid) * grid, round(y / grid) * grid)
 
+    def via_room(self, net, x, y):
+        """Raise unless a router's Via1 pad, long along x, fits on NET's Metal1 at (x, y).
+
+        The pad is Via1 with its Metal1 enclosure and endcaps, and it must keep M1.b from
+        every other net's Metal1 as drawn so far.
+        """
+        r = self.rules
+        wide, high = r["V1.a"] / 2 + r["V1.c1"], r["V1.a"] / 2 + r["V1.c"]
+        pad = db.Region(db.Box(self.units(x - wide), self.units(y - high),
+                               self.units(x + wide), self.units(y + high)))
+        point = db.Point(self.units(x), self.units(y))
+        if not any(polygon.inside(point) for polygon in self.metal.get(net, db.Region()).merged().each()):
+            raise LayoutError(f"{self.name}: no Metal1 of {net} under its Via1 pad at {x}, {y}")
+        others = db.Region()
+        for other, region in self.metal.items():
+            if other != net:
+                others += region
+        space = self.units(r["M1.b"])
+        if not pad.interacting(others).is_empty() or not pad.separation_check(others, space).is_empty():
+            raise LayoutError(f"{self.name}: a Via1 pad on {net} at {x}, {y} comes within M1.b "
+                              "of another net")
+
+    def check_channels(self):
+        """Raise unless the GatPoly across each device's Activ is one stripe as long as its l."""
+        poly = db.Region(self.top.begin_shapes_rec(self.shape_layer("GatPoly"))).merged()
+        for name, x, length, left, low, right, high in self.channels:
+            stripe = db.Box(self.units(left), self.units(low), self.units(right), self.units(high))
+            found = [polygon.bbox() for polygon in (poly & db.Region(stripe)).each()]
+            drawn = db.Box(self.units(x - length / 2), stripe.bottom, self.units(x + length / 2), stripe.top)
+            if found != [drawn]:
+                raise LayoutError(f"{self.name}: the gate of {name} is not one GatPoly stripe "
+                                  f"{length} um long across its Activ")
+
     def finish(self):
-        """Merge Metal1 per net, copy port nets onto the pin purpose, and label them."""
-        merged = {net: region.merged() for net, region in self.metal.items()}
-        nets = sorted(merged)
-        for index, net in enumerate(nets):
-            for other in nets[index + 1:]:
-                if not merged[net].interacting(merged[other]).is_empty():
-                    raise LayoutError(f"{self.name}: Metal1 of {net} touches {other}")
+        """Check that no two nets touch and every gate is as drawn, copy port nets onto the
+        Metal1 pin purpose, and label them."""
+        for layer, shapes in (("Metal1", self.metal), ("Metal2", self.metal2)):
+            merged = {net: region.merged() for net, region in shapes.items()}
+            nets = sorted(merged)
+            for index, net in enumerate(nets):
+                for other in nets[index + 1:]:
+                    if not merged[net].interacting(merged[other]).is_empty():
+                        raise LayoutError(f"{self.name}: {layer} of {net} touches {other}")
+        self.check_channels()
         pin_layer = self.shape_layer("Metal1_pin")
         text_layer = self.shape_layer("Metal1_text")
         for net in self.schematic.ports:
