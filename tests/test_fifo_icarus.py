@@ -8,7 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 # each planted fault with the part of the FAIL line that names its catch
-FAULTS = {"fifo_bits_swapped": " sent ", "fifo_item_dropped": " sent ", "ring_start_dropped": "the ring is 000"}
+FAULTS = {"fifo_bits_swapped": " sent ", "fifo_item_dropped": " sent ", "ring_start_dropped": "the ring is 000",
+          "merge_grant_ignored": " sent "}
 
 
 def last_line(output):
@@ -106,7 +107,7 @@ def test_clean_copy_passes(tmp_path):
     copy_project(tmp_path)
     output = simulate(tmp_path, kit)
     assert passed(output), output[-2000:]
-    assert last_line(output) == "PASS ub_fifo4: 256 items in order"
+    assert last_line(output) == "PASS ub_fifo4: 256 items in order, 128 from producer 1 and 128 from producer 2"
 
 
 @pytest.mark.parametrize("fault", sorted(FAULTS))

@@ -9,7 +9,7 @@ export VERILOG_FILES = $(BLOCK_DIR)/ub_fifo4.v
 export SDC_FILE = $(BLOCK_DIR)/ub_fifo4.sdc
 
 # our cells
-UBOD_CELLS = ub_c2_1 ub_ac2p_1
+UBOD_CELLS = ub_c2_1 ub_ac2p_1 ub_mutex2_1
 export ADDITIONAL_LEFS = $(foreach cell,$(UBOD_CELLS),$(LIBRARY_ROOT)/cells/$(cell)/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(UBOD_CELLS),$(LIBRARY_ROOT)/build/gds/$(cell).gds)
 
@@ -19,7 +19,7 @@ export ADDITIONAL_TYP_LIBS = $(LIBRARY_ROOT)/lib/ubod_tt_1p20V_27C.lib
 export ADDITIONAL_SLOW_LIBS = $(LIBRARY_ROOT)/lib/ubod_ss_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(LIBRARY_ROOT)/lib/ubod_ff_1p32V_m40C.lib
 
-# 65 cells of about 1280 um2. At 35% the core is too short for the kit's
+# 79 cells of about 1520 um2. At 35% the core is too short for the kit's
 # TopMetal2 straps (PDN-0185).
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60

@@ -15,7 +15,10 @@ set_load 0.005 [all_outputs]
 set_max_transition 1.0 [current_design]
 set_max_capacitance 0.1 [current_design]
 
-# Each stage's acknowledge runs back into the previous stage's C-element, and the ring closes
-# on itself: 11 loops through our cells' arcs, which we leave to STA. For the FIFO it cuts the
-# B to Z arcs of controllers 0 to 2, which keeps every path from RIN and AOUT timed. A
-# set_disable_timing on the acknowledge inverters does not stop that cut, so the SDC has none.
+# Each stage's acknowledge runs back into the previous stage's C-element, the merge's two
+# acknowledges gate each other's grant and return through stage 0, and the ring closes on
+# itself: 14 loops through our cells' arcs, which we leave to STA. For the FIFO it cuts the
+# B to Z arcs of controllers 0 to 2, which keeps every path from RIN1, RIN2 and AOUT to ROUT
+# timed. In the merge it cuts acknowledge_second's B to Z arcs and admit_second's A to Y arc,
+# so stage 0's path into AIN2 is not timed. A set_disable_timing on the acknowledge inverters
+# or the admit gates does not stop these cuts, so the SDC has none.

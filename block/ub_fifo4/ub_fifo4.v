@@ -1,10 +1,18 @@
-// ub_fifo4: four-stage four-phase micropipeline FIFO, 8 bits, interim form
+// ub_fifo4: two producers merged through ub_mutex2_1 into a four-stage four-phase micropipeline
+// FIFO, 8 bits, interim form
+//
+// The merge takes two four-phase channels. ub_mutex2_1 grants one request at a time, the grant
+// selects that producer's data through sg13g2_mux2_1 gates, and the OR of the admitted grants is
+// the FIFO's request. Each producer's acknowledge is a ub_c2_1 of its admitted grant and stage 0's
+// output, so it falls only once stage 0 has finished the handshake, and the other producer's
+// grant is admitted only after that acknowledge has fallen.
 //
 // Each stage is a Muller pipeline controller: a ub_c2_1 whose inputs are the request from the left
 // and the inverted acknowledge from the right. Its output is the request to the right and the
 // acknowledge to the left, and while it is low the stage's sg13g2_dlhq_1 bank is transparent.
 // RESET_B low holds both inputs of every C-element low through kit and2 gates, so every
-// controller starts at 0 and every bank open, whatever the cells powered up in.
+// controller starts at 0 and every bank open, whatever the cells powered up in. The mutex has
+// no reset, and its grants fall once both producers hold their requests low during reset.
 //
 // Beside the FIFO a three-stage self-timed ring runs freely after reset and shows its speed on
 // RING. Its first stage is ub_ac2p_1, the others ub_c2_1. During reset the first stage's inputs
@@ -12,9 +20,12 @@
 // token count.
 module ub_fifo4 (
   input  wire       RESET_B,
-  input  wire       RIN,
-  output wire       AIN,
-  input  wire [7:0] DIN,
+  input  wire       RIN1,
+  output wire       AIN1,
+  input  wire [7:0] DIN1,
+  input  wire       RIN2,
+  output wire       AIN2,
+  input  wire [7:0] DIN2,
   output wire       ROUT,
   input  wire       AOUT,
   output wire [7:0] DOUT,
@@ -27,15 +38,33 @@ module ub_fifo4 (
   wire [STAGES:0] acknowledge;
   wire [8*(STAGES+1)-1:0] data;
 
-  assign request[0] = RIN;
-  assign AIN = control[0];
   assign ROUT = control[STAGES-1];
   assign acknowledge[STAGES] = AOUT;
-  assign data[7:0] = DIN;
   assign DOUT = data[8*STAGES +: 8];
 
+  // merge of the two producers
+  wire grant_1, grant_2, admit_1, admit_2;
+
+  ub_mutex2_1 arbiter (.R1(RIN1), .R2(RIN2), .G1(grant_1), .G2(grant_2));
+
+  // A grant reaches the FIFO only after the other producer's acknowledge has fallen. Without
+  // this, a grant that follows at once would find stage 0 still high from the other producer's
+  // item and be acknowledged before its own item is latched.
+  sg13g2_nor2b_1 admit_first (.Y(admit_1), .A(AIN2), .B_N(grant_1));
+  sg13g2_nor2b_1 admit_second (.Y(admit_2), .A(AIN1), .B_N(grant_2));
+  sg13g2_or2_1 merge_request (.X(request[0]), .A(admit_1), .B(admit_2));
+
+  ub_c2_1 acknowledge_first (.A(admit_1), .B(control[0]), .Z(AIN1));
+  ub_c2_1 acknowledge_second (.A(admit_2), .B(control[0]), .Z(AIN2));
+
+  // The select is the grant itself, one gate ahead of the admitted grant, and stage 0 closes
+  // its bank only after the request has passed the or2, the reset and2 and the controller.
   genvar stage, bit_index;
   generate
+    for (bit_index = 0; bit_index < 8; bit_index = bit_index + 1) begin : merge_data
+      sg13g2_mux2_1 select (.X(data[bit_index]), .A0(DIN1[bit_index]), .A1(DIN2[bit_index]), .S(grant_2));
+    end
+
     for (stage = 0; stage < STAGES; stage = stage + 1) begin : stages
       wire left, right, waiting, open;
 

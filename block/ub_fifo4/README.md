@@ -1,41 +1,86 @@
 # ub_fifo4
 
-The plan's block is a four-stage micropipeline FIFO with 8-bit banks of sg13g2_dlhq_1 and an arbitrated merge of two producers through ub_mutex2_1. Until ub_hsctl_1 and ub_mutex2_1 exist, it is built in its interim form from ub_c2_1 and kit gates, with one producer and one consumer. Beside it runs the self-timed ring, which holds one stage of each cell the FIFO does not use, so far ub_ac2p_1.
+The plan's block is a four-stage micropipeline FIFO with 8-bit banks of sg13g2_dlhq_1 and an arbitrated merge of two producers through ub_mutex2_1. Until ub_hsctl_1 exists, the FIFO is built in its interim form from ub_c2_1 and kit gates. The merge is in place, through the drawn ub_mutex2_1. Beside the FIFO runs the self-timed ring, which holds one stage of each cell the block does not use elsewhere, so far ub_ac2p_1.
 
 ## Interim design
 
-Each stage is the simple four-phase Muller pipeline controller: a ub_c2_1 whose inputs are the request from the left and the inverted acknowledge from the right. Its output is the request to the right and the acknowledge to the left, and the stage's bank is transparent while it is low. A four-stage pipeline of this kind holds two items.
+Two producers share the FIFO through the merge, and one consumer takes the items. Every channel is four-phase.
 
 | Port | Direction | Function |
 |---|---|---|
 | RESET_B | input | active-low reset of every controller |
-| RIN, AIN | input, output | producer's request and acknowledge, four-phase |
-| DIN[7:0] | input | data, valid while RIN is high |
-| ROUT, AOUT | output, input | consumer's request and acknowledge, four-phase |
+| RIN1, AIN1 | input, output | producer 1's request and acknowledge |
+| DIN1[7:0] | input | producer 1's data, valid while RIN1 is high |
+| RIN2, AIN2 | input, output | producer 2's request and acknowledge |
+| DIN2[7:0] | input | producer 2's data, valid while RIN2 is high |
+| ROUT, AOUT | output, input | consumer's request and acknowledge |
 | DOUT[7:0] | output | data, valid while ROUT is high |
 | RING | output | the ring's first stage, a speed monitor |
 
-RESET_B low holds both inputs of every C-element low through sg13g2_and2_1 gates, so every controller starts at 0 and every bank open whatever the cells powered up in. The FIFO has 52 cells: per stage two sg13g2_and2_1, two sg13g2_inv_1, one ub_c2_1 and eight sg13g2_dlhq_1.
+### FIFO
 
-The ring has three stages, ub_ac2p_1 and two ub_c2_1. Each stage takes the output of the stage before it and the inverted output of the stage after it. On ub_ac2p_1 the stage before drives P and the inverted next stage drives A, so the stage clears as soon as the next one has taken its token. During reset sg13g2_or2_1 gates force ub_ac2p_1's inputs high and sg13g2_and2_1 gates hold the others' low, so the ring always starts from 1, 0, 0 with two neighbours that differ. It then runs freely, and RING shows its speed. The ring adds 13 cells, 65 in all.
+Each stage is the simple four-phase Muller pipeline controller: a ub_c2_1 whose inputs are the request from the left and the inverted acknowledge from the right. Its output is the request to the right and the acknowledge to the left, and the stage's bank is transparent while it is low. A four-stage pipeline of this kind holds two items. RESET_B low holds both inputs of every C-element low through sg13g2_and2_1 gates, so every controller starts at 0 and every bank open whatever the cells powered up in.
+
+### Merge
+
+ub_mutex2_1 takes RIN1 and RIN2 and grants one of them. G2 drives the select of eight sg13g2_mux2_1, which pass DIN2 while it is high and DIN1 otherwise into stage 0's bank. A sg13g2_nor2b_1 admits each grant to the FIFO only while the other producer's acknowledge is low, and a sg13g2_or2_1 of the two admitted grants is stage 0's request. Each producer's acknowledge is a ub_c2_1 of its admitted grant and stage 0's output. It rises once stage 0 has latched the item, and it falls only when the grant has fallen and stage 0 has passed the item on.
+
+The admit gates and the C-elements are there because a plain and2 of grant and stage 0 is not enough. At a handover the next grant rises while stage 0 still holds the previous producer's item, and an and2 would acknowledge the new producer at once and lose its item.
+
+The select is the grant itself, one gate ahead of the admitted grant, and stage 0 closes its bank only after the request has passed the or2, the reset and2 and the controller. We add no matched delay. With the kit's zero-delay models the data reaches stage 0's bank in the time step in which the grant rises, and the controller follows one ub_c2_1 delay later, so the models do not race there. In silicon the slack bench holds this margin, as the rules below say.
+
+The mutex has no reset. Its grants are low whenever both requests are low, so the producers must hold RIN1 and RIN2 low while RESET_B is low. The acknowledge C-elements then see both inputs low and clear as well.
+
+### Ring
+
+The ring has three stages, ub_ac2p_1 and two ub_c2_1. Each stage takes the output of the stage before it and the inverted output of the stage after it. On ub_ac2p_1 the stage before drives P and the inverted next stage drives A, so the stage clears as soon as the next one has taken its token. During reset sg13g2_or2_1 gates force ub_ac2p_1's inputs high and sg13g2_and2_1 gates hold the others' low, so the ring always starts from 1, 0, 0 with two neighbours that differ. It then runs freely, and RING shows its speed.
+
+### Cells
+
+| Cell | FIFO | Merge | Ring | Block |
+|---|---|---|---|---|
+| sg13g2_dlhq_1 | 32 | | | 32 |
+| sg13g2_and2_1 | 8 | | 4 | 12 |
+| sg13g2_inv_1 | 8 | | 4 | 12 |
+| sg13g2_mux2_1 | | 8 | | 8 |
+| sg13g2_nor2b_1 | | 2 | | 2 |
+| sg13g2_or2_1 | | 1 | 2 | 3 |
+| ub_c2_1 | 4 | 2 | 2 | 8 |
+| ub_ac2p_1 | | | 1 | 1 |
+| ub_mutex2_1 | | 1 | | 1 |
+| all | 52 | 14 | 13 | 79 |
 
 ## Simulation
 
-`make icarus` (run by `make test`) compiles ub_fifo4.v and tb_ub_fifo4.v with the cells' Verilog models and the kit's, with specify delays on. The models start at X, so the run shows that the reset clears every controller. A producer and a consumer with random pauses from fixed seeds pass 256 items, and the consumer checks each against what was sent. The pace changes every 32 items so that the FIFO both fills and runs empty. The testbench also checks that the ring starts from 1, 0, 0, never shows X, keeps two differing neighbours at every change and runs at least 1,000 cycles. The last line is PASS or FAIL with the reason. In the latest run the FIFO was full 94 times and empty 63 times, all 256 items came out in order, and the ring ran 5,496 cycles.
+`make icarus` (run by `make test`) compiles ub_fifo4.v and tb_ub_fifo4.v with the cells' Verilog models and the kit's, with specify delays on. The models start at X, and so do the producers' requests until they go low during reset, so the run shows that the reset clears every controller and both grants.
 
-Three planted faults under tests/faults/ show that the checkers catch what they are for. One swaps two data bits of stage 1's bank, one takes stage 2's acknowledge from its own output, which loses an item, and one holds the ring's first stage low in reset, which leaves the ring with no token. All three are [[fault]] entries in signoff/ubod.toml, and tests/test_fifo_icarus.py applies them to a copy.
+Each producer sends 128 items with random pauses from its own fixed seed. Bit 7 of an item names its producer and bits 6 to 0 are a shuffle of 0 to 127, so every item of a producer is distinct. The consumer, also with random pauses, checks that each item is the next one its producer sent, and at the end that all 256 arrived. The pace changes every 32 items of the merged stream so that the FIFO both fills and runs empty. Over the second half the producers meet before each request and raise both requests in the same time step. The mutex model gives G1 any tie that it sees in one evaluation, so at every second meeting producer 1 raises its request one delta step later, and each producer wins some of these ties. How the drawn cell settles a tie is for the mutex's own benches.
+
+The testbench also checks that the grants are never both high and never X after reset, that each producer gets at least one grant while both requests are high, and that the ring starts from 1, 0, 0, never shows X, keeps two differing neighbours at every change and runs at least 1,000 cycles. The last line is PASS or FAIL with the reason.
+
+| Result (latest `make icarus`) | Value |
+|---|---|
+| items | 256 in order, 128 from each producer |
+| FIFO full, empty | 105 times, 32 times |
+| requests that found the other grant high | 58 from producer 1, 54 from producer 2 |
+| grants given while both requests were high | 65, 32 to producer 1 and 33 to producer 2 |
+| of those, from requests raised in the same time step | 64, 32 to each |
+| ring | 5,263 cycles |
+
+Four planted faults under tests/faults/ show that the checkers catch what they are for. One swaps two data bits of stage 1's bank, one takes stage 2's acknowledge from its own output, which loses an item, one holds the ring's first stage low in reset, which leaves the ring with no token, and one ties the merge's data select low, so producer 2's items enter as whatever DIN1 holds. All four are [[fault]] entries in signoff/ubod.toml, and tests/test_fifo_icarus.py applies them to a copy.
 
 ## Place and route
 
-`make block` runs ORFS on the ihp-sg13g2 platform with config.mk and ub_fifo4.sdc, and leaves its results under build/block. Our LEF, Liberty and GDS are added to the kit's. Synthesis adds no buffers and placement buffers no ports, so the routed block holds the same cells that Icarus ran. The block has no clock, so the SDC gives its ports a budget against a virtual clock, and CTS finds no clock net and goes on.
+`make block` runs ORFS on the ihp-sg13g2 platform with config.mk and ub_fifo4.sdc, and leaves its results under build/block. Our LEF, Liberty and GDS are added to the kit's. Synthesis adds no buffers and placement buffers no ports, so the routed block holds the same instances that Icarus ran. The resizer may still change a kit cell's drive, and in the latest run admit_second became sg13g2_nor2b_2. The block has no clock, so the SDC gives its ports a budget against a virtual clock, and CTS finds no clock net and goes on.
 
-| Result (latest `make block` on 2 threads) | Value |
+| Result (latest `make block`, 124 s of flow steps) | Value |
 |---|---|
-| die | 100.25 by 100.25 um, core 64.8 by 60.5 um |
-| instances | 65 cells and 277 fill cells |
+| die | 106.275 by 106.275 um, core area 4801 um2 |
+| cells | 79, of 1579 um2, 33 percent of the core |
 | detailed routing | 0 violations |
+| worst slack, typical corner | 0.07 ns |
 
-The flow's time in CI is in the README's time table. signoff's routed check passes the block's GDS through the kit's DRC and LVS and finds ub_c2_1 and ub_ac2p_1 as now drawn. Timing, antennas and density are not checked there. In OpenSTA at the typical corner the worst slack is 1.01 ns, from RIN to ROUT through the four controllers. Each stage's acknowledge feeds back into the previous stage's C-element, and the ring closes on itself, which makes 11 loops through our cells' arcs. STA cuts each of them at one arc.
+The flow's time in CI is in the README's time table. signoff's routed check passes the block's GDS through the kit's DRC and LVS and finds ub_c2_1 and ub_ac2p_1 as now drawn. Timing, antennas and density are not checked there. In the flow's OpenSTA at the typical corner the worst slack is 0.07 ns against the 4 ns budget. That path strings the mutex's cross arc (RIN1 to G2) onto the acknowledge loop, which no single handshake takes. Each stage's acknowledge feeds back into the previous stage's C-element, and the ring closes on itself, which made 11 loops through our cells' arcs. STA cuts each of them at one arc. The merge adds three, and ub_fifo4.sdc names the arcs that STA cuts for them.
 
 ## Rules for the final block
 
