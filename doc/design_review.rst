@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library went through two reviews before the cells were built. Each row below gives the case that fails, how bad it is, what we changed in the plan, and the test or run that covers it. So far ub_c2_1 and ub_ac2p_1 are built. Where the part is not built yet the last column says so and names the run that will cover the row. The second review's cases were simulated on stand-in netlists in studies/second_review, and its README gives the decks, corners and figures.
+The plan of the library went through two reviews before the cells were built. Each row below gives the case that fails, how bad it is, what we changed in the plan, and the test or run that covers it. So far ub_c2_1, ub_ac2p_1 and ub_mutex2_1 are built. Where the part is not built yet the last column says so and names the run that will cover the row. The second review's cases were simulated on stand-in netlists in studies/second_review, and its README gives the decks, corners and figures.
 
 First review
 ------------
@@ -49,7 +49,7 @@ First review
      - mutex_filter_cut leaves G1 low for good, so the overlap row it names never fails.
      - high
      - The cut must fail the logic check. A second fault, mutex_filter_bypassed, moves both filter sources to VDD and must fail the overlap row.
-     - Not built yet. The faults check will cover both patches once ub_mutex2_1 exists.
+     - tests/faults/mutex_filter_cut.patch and mutex_filter_bypassed.patch each change cells/ub_mutex2_1/ub_mutex2_1.cdl and ubod/cells/ub_mutex2_1.py together, and their build (``make gds lef extract``) redraws and extracts the cell. signoff's faults check replays both in CI. The cut fails the logic check and the bypass fails the mutex_overlap row of the mutex bench (benches/mutex.sp).
    * - O4b, L5
      - A fault patched into the CDL alone is replayed on a stale GDS and extraction, so the keeper-deleted cell keeps its keeper.
      - high
@@ -64,7 +64,7 @@ First review
      - Mutex handover, R1 released while R2 waits. The overlap reaches 0.36 V with 20 fF on G1 at tt.
      - medium
      - Break-before-make grants, or a max_capacitance on G1 and G2 where the row holds. The bench covers handovers in both orders.
-     - ub_mutex2_1 has its schematic, with buffered grants interlocked at the pins. On that schematic studies/mutex_sizing holds the overlap under 7.4 percent of VDD with every load pair up to 300 fF at the three CI corners, and up to 376 fF at ff_1p32V_125C. The cell is not drawn yet, and the mutex_overlap row on its extracted netlist will cover it.
+     - ub_mutex2_1 has buffered grants interlocked at the pins, and Liberty carries a max_capacitance of 300 fF on G1 and G2. The mutex bench (benches/mutex.sp) runs arrivals and handovers in both orders with all four pairs of 1 fF and 300 fF on the extracted cell at the three CI corners, and the mutex_overlap row judges it in CI. doc/cells/ub_mutex2_1.md gives the figures.
    * - O5, B1
      - CI on 2 cores with full 7 by 7 tables would take about 68 minutes against a 60-minute limit.
      - high

@@ -1,6 +1,6 @@
 # ub_mutex2_1
 
-Two-way mutual-exclusion element: cross-coupled NAND2 gates on O1 and O2 with the four-transistor metastability filter, and grants buffered and interlocked at the pins. The schematic is written and sized on its own (studies/mutex_sizing). The layout, views and benches are not built yet.
+Two-way mutual-exclusion element: cross-coupled NAND2 gates on O1 and O2 with the four-transistor metastability filter, and grants buffered and interlocked at the pins. The schematic is written and sized on its own (studies/mutex_sizing). The layout is drawn (see Layout below), and the mutex bench runs on its extracted netlist.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -62,6 +62,14 @@ We recommend a max_capacitance of 300 fF on G1 and G2 at every corner, the libra
 
 The planted faults ran on the schematic at tt. mutex_filter_cut left G1 below 3 mV in every case, so the logic check will see it. mutex_filter_bypassed gave 35.8 percent of overlap at a handover from 300 fF to 1 fF, but only 0.10 percent with 1 fF on both grants, so the bench catches it only because it runs the largest load.
 
+## Layout
+
+ubod/cells/ub_mutex2_1.py draws the cell 25 sites wide, 12.0 by 3.78 um or 45.36 um². The latch sits in the middle, R2's NAND gate on the left and R1's on the right. Each NAND's PMOS shares its drain diffusion with the interlock stack that its node feeds, so O2 reaches MP5 and O1 reaches MP7 without a wire. The filters, grant buffers and output stages follow outwards, G1's on the left and G2's on the right, and each grant crosses the cell on Metal1 to the stack that it gates.
+
+Metal1 alone could not take every output across the lanes that the crossing nets hold. Six short vertical Metal2 strips, 1.4 to 2.1 um long, bring O1, O2, F1 and F2 from the PMOS row down to the NMOS row or to their lane, and the LEF carries them as obstructions. Each filter PMOS has its source on a diffusion of its own, wired to its stack's end at the top of the PMOS row, which is the wire that the planted faults cut or move to VDD. The pins R1 and R2 sit on pads under the 0.5 um request PMOS, and each pin leaves one Metal2 track over it free for the router's via.
+
+Every drc, abutment, lvs, pex, lef and original item of the cell passed in `signoff run` on a copy of signoff/ubod.toml with `--only drc,abutment,lvs,pex,lef,original`, and pex found 12.7 fF of wiring capacitance. The wiring is not quite symmetric. Summed from that extraction, O1 carries 3.01 fF and O2 3.25 fF, and G2 1.1 fF more than G1, so the decision offset has to be measured again on the extracted netlist.
+
 ## Handover with unequal loads
 
 At a handover one request falls while the other waits. The new grant's filter turns on while the old grant still discharges its load, so the worst case is a heavy old grant with a light new one. In the second review's study (studies/second_review, case 3) a stand-in mutex gave 92 percent of VDD of overlap with 300 fF on the old grant and 1 fF on the new one, against 41 percent with 300 fF on both. At 20 fF the unequal pair still gave 28 to 29 percent, against the specification's 10 percent.
@@ -69,3 +77,40 @@ At a handover one request falls while the other waits. The new grant's filter tu
 - The mutex bench runs arrivals and handovers in both orders with each grant at 1 fF and at the largest Liberty load, all four pairs.
 - An interlock alone does not meet the row. Grants interlocked as NOR gates still overlap far past the row with a heavy old grant and a light new one, because no static gate switches below 10 percent of VDD. The grants are therefore buffered inside the cell, interlocked at the output pins, and given a max_capacitance set from the worst pair with the interlock in place.
 - Unequal loads also shift the decision. With a heavy G1 and a light G2, R1 can lose while arriving a little first. Buffered grants remove most of that, and the bench reports the decision offset that remains, since "first request wins down to 1 fs" is judged against it.
+
+## Mutex bench
+
+The mutex bench (benches/mutex.sp, read by ubod/benches/mutex.py) gives the figures of the specification's rows mutex_overlap and mutex_tau at every corner, and the cell's decision offsets. Its deck holds four copies of the cell, one for each pair of grant loads, with G1 and G2 each at 1 fF or at 300 fF. The 300 fF is the max_capacitance that Liberty is to carry on the grants, and it is the deck's one parameter `largest`. Each copy has its own pair of requests, whose edges take 50 ps, and its own lead parameter, R1's lead over R2. The deck writes the waveforms of every run with wrdata, and the post script takes its figures from them.
+
+| Runs | What they do | Length and numerics |
+|---|---|---|
+| 12 arrivals | R1 first, then R2 first, 100 ps, 10 ps, 1 ps, 100 fs, 10 fs and 1 fs apart, every copy at the same lead | 6 ns, step at most 5 ps, default reltol |
+| 2 handovers | R1 or R2 falls while the other request waits | 11.5 ns, step at most 5 ps, default reltol |
+| 22 bisection runs | every copy at the middle of its own bracket on R1's lead, which starts at -100 to +100 ps and is halved by each run's winner, down to 0.048 fs | 9 ns, step at most 50 ps, reltol 1e-7 |
+
+The bisection needs the tight reltol. At the default reltol of 1e-3, and at 1e-4, a 5 ps step put the decision offset of the 1 fF pair 35 fs from where a 1 ps step put it, and a 20 ps step 500 to 800 fs away. Near the offset the resolution times then scattered by tens of ps. At 1e-7 steps from 1 to 100 ps moved the offset by 0.6 fs, and looser tolerances with a 1 ps step put it 2 fs further out. The final brackets, 0.024 fs either side, are therefore far narrower than what the simulator can tell, and we take the offsets as good to about 2 fs. ngspice keeps six digits in its shell variables, so the deck passes each lead as those six digits plus a trim for the rest.
+
+| Figure | Meaning |
+|---|---|
+| mutex.overlap_pct | largest value of min(G1, G2) over every run and load pair, bisection runs included, in percent of VDD |
+| mutex.tau_ps | slope of resolution time against the natural log of the gap from the decision offset, the largest of the four load pairs |
+| mutex.offset_fs | how much further the request of a 300 fF grant must lead to win against a 1 fF grant than with 1 fF on both, the larger of the two unequal pairs |
+| mutex.balance_fs | decision offset with 1 fF on both grants, R1's lead at which G1 starts to win, negative where R1 is favoured |
+
+The post script follows the bisection run by run with the winners that it reads from the waveforms. Each run's lead, also read from the waveforms, must be the middle of the bracket that the earlier winners leave, within 1e-21 s. A pair's decision offset is the middle of its final bracket, and the script prints the bracket's half-width with it. Resolution time runs from the first request's half-VDD crossing to the winning grant's. Tau is fitted over the bisection runs 20 fs to 3 ps from the offset, which were 7 or 8 runs for every pair at every corner, the cold ones included. Each grant has its own intercept, since each rises into its own load, while tau is shared. Closer than 20 fs the simulator's own noise shows. At ss_1p08V_m40C a run 11 fs from the offset lay 14 ps above the line, and at ss_1p08V_125C a run 1 fs away lay 35 ps above it. Beyond 3 ps the later request comes when the latch has already moved, and taking runs up to 5 ps raised the rms residual from 1.3 to 2.9 percent of tau. The fit needs at least six runs over gaps spanning a factor of ten, and an rms residual within 2 percent of tau. The script also prints which run set each worst overlap and every arrival that the first request lost.
+
+The post script fails without printing a figure when a file is missing or cannot be read, when a run ends without one grant at 90 percent of VDD and the other at 10 percent or less, and when the old grant is not high at a release. It fails as well when a bisection run's lead is not the middle of its bracket, when one grant wins all 22 bisection runs of a pair so that the bracket never closed, when an arrival's winner contradicts the bracket, and when the tau fit has too few runs or is not a straight line.
+
+| Corner | Overlap | Tau | Offset, 300 fF against 1 fF | Balance, 1 fF on both | CPU time |
+|---|---|---|---|---|---|
+| tt_1p20V_27C | 2.61 % | 47.25 ps | 20.0 fs | -2940.3 fs | 128 s |
+| ss_1p08V_125C | 2.03 % | 87.20 ps | 25.5 fs | -4618.3 fs | 127 s |
+| ff_1p32V_125C | 7.04 % | 28.05 ps | 27.6 fs | -2392.2 fs | 124 s |
+
+These figures come from `signoff sim signoff/ubod.toml mutex --corner CORNER`, with an --out folder of its own for each corner, on the extracted netlist (build/extracted/ub_mutex2_1.spice). The three corners ran at once, and the CPU time is the user time of the whole command. The same deck at tt alone took 111 s, of which the arrivals took about 48 s, the handovers 13 s, the bisection 47 s and the post script 1 s. Such times moved by 15 percent from run to run with the other jobs on the machine. At every corner the worst overlap was a handover from a 300 fF old grant to a 1 fF new one, and the worst arrival or bisection run stayed below 0.32 percent. The overlaps came out 5 to 15 percent below the schematic's. Tau at tt rose from the schematic's 39 ps to 47 ps, so it now misses the stretch row's 40 ps at tt as well as at ss.
+
+The bench passed at the cold corners as well, run the same way on signoff/ubod_corners.toml. At tt_1p20V_m40C, ss_1p08V_m40C and ff_1p32V_m40C the overlap was 2.02, 0.61 and 4.59 percent, tau 53.0, 208.4 and 27.3 ps, and the balance -2873.1, -4294.6 and -2144.6 fs. ss_1p08V_m40C sets the bisection runs' 9 ns, since its last grant settled at 7.2 ns.
+
+The drawn cell favours R1. With 1 fF on both grants R2 must lead by 2.94 ps at tt, 4.62 ps at ss and 2.39 ps at ff to win, where the schematic balanced within 0.012 fs. "First request wins" therefore holds only for leads beyond those, and at every corner R1 won every arrival in which R2 led by 1 ps or less, with all four pairs of loads. The wiring is the likely cause, since O2 carries more capacitance than O1 (see Layout). A 300 fF grant then costs its own request a further 11 to 28 fs, most with 300 fF on G2, 20.0, 25.5 and 27.6 fs at tt, ss and ff, against 10.9, 15.3 and 11.3 fs with 300 fF on G1. The cell is left as drawn here.
+
+tests/test_mutex_bench.py checks the bench at tt against plain ngspice decks of its own, on the extracted netlist where it exists. A deck of the worst handover alone, on a 1 ps step, measured 2.601 percent with .meas against 2.607 percent from the bench's handovers. A plain bisection of one mutex with 1 fF on each grant, at reltol 1e-7 on a 20 ps step, put the balance at -2940.54 fs, 0.19 fs from the bench's, and the bench's fit over its runs gave a tau of 47.15 ps. Arrivals 30, 100 and 300 fs either side of that balance, averaged over both orders, gave a slope of 47.08 ps.
