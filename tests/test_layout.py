@@ -6,7 +6,7 @@ import pytest
 
 from table_edits import shifted_table
 from ubod import layout, netlist, rules
-from ubod.cells import ub_ac2p_1, ub_c2_1
+from ubod.cells import ub_ac2p_1, ub_c2_1, ub_dc2_1, ub_mutex2_1
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -105,3 +105,132 @@ def test_ub_ac2p_1_short_via_landing_fails(asymmetric, tmp_path):
     ub_ac2p_1.build(asymmetric, rules.load(shifted_table(tmp_path, "V1.c1", 0.105)))
     with pytest.raises(layout.LayoutError, match="Via1"):
         ub_ac2p_1.build(asymmetric, rules.load(shifted_table(tmp_path, "V1.c1", 0.11)))
+
+
+
+@pytest.fixture(scope="module")
+def mutex():
+    return netlist.read(ROOT / "cells/ub_mutex2_1/ub_mutex2_1.cdl", "ub_mutex2_1")
+
+
+def test_ub_mutex2_1_frame(mutex):
+    drawing = ub_mutex2_1.build(mutex)
+    boundary = region(drawing, "prBoundary").bbox()
+    assert (boundary.width(), boundary.height()) == (12000, 3780)
+    gates = region(drawing, "GatPoly") & region(drawing, "Activ")
+    assert gates.count() == 30
+    assert drawing.chain(*ub_mutex2_1.PMOS_RUNS[2]) == ["F1_SOURCE", "LOCK1", "O2", "VDD", "O2"]
+
+
+def test_ub_mutex2_1_filter_sources_on_diffusions_of_their_own(mutex):
+    # The planted faults cut these wires or move them to VDD, so no Activ may join them instead.
+    drawing = ub_mutex2_1.build(mutex)
+    x = ub_mutex2_1.gate_columns(drawing.rules, drawing.width)
+    top = db.Region(db.Box(0, 3000, 12000, 3300)) & region(drawing, "Activ").merged()
+    for filt, stack in (("filter1", "lock1_outer"), ("filter2", "lock2_outer")):
+        gap = int((x[filt] + x[stack]) / 2 * 1000)
+        assert top.interacting(db.Region(db.Box(gap - 5, 3000, gap + 5, 3300))).is_empty()
+
+
+def test_ub_mutex2_1_column_of_two_gates_fails(mutex):
+    with pytest.raises(layout.LayoutError, match="share a column"):
+        ub_mutex2_1.build(altered(mutex, ["MP9"], gate="O2"))
+
+
+def test_ub_mutex2_1_too_few_sites_fails(mutex, monkeypatch):
+    monkeypatch.setattr(ub_mutex2_1, "SITES", 24)
+    with pytest.raises(layout.LayoutError, match="no room between the latch halves"):
+        ub_mutex2_1.build(mutex)
+
+
+def test_row_step_in_width_lies_past_the_wide_drain(mutex):
+    # MN11 (0.64 um) meets MN9 (0.30 um): the wide stripe must reach Act.c past its gate.
+    table = rules.load()
+    drawing = layout.Drawing("step", 6, mutex)
+    drawing.row(["MN11", "MN9"], [1.0, 1.51], bottom=0.48)
+    wide = region(drawing, "Activ") & db.Region(db.Box(0, 800, 3000, 1100))
+    reach = table["Gat.a"] / 2 + table["Act.c"]
+    assert wide.bbox().right == round((1.0 + reach) * 1000)
+
+
+def test_row_step_too_close_to_the_narrow_gate_fails(mutex):
+    # The step must keep Gat.d from the narrow gate: 0.43 um apart is the least.
+    layout.Drawing("step", 6, mutex).row(["MN11", "MN9"], [1.0, 1.43], bottom=0.48)
+    with pytest.raises(layout.LayoutError, match="too close for their step"):
+        layout.Drawing("step", 6, mutex).row(["MN11", "MN9"], [1.0, 1.425], bottom=0.48)
+    with pytest.raises(layout.LayoutError, match="too close for their step"):
+        layout.Drawing("step", 6, mutex).row(["MN9", "MN11"], [1.0, 1.425], bottom=0.48)
+
+
+def test_touching_metal2_fails(schematic, tmp_path):
+    drawing = layout.Drawing("short", 4, schematic)
+    drawing.frame()
+    drawing.metal2_box("A", 0.5, 1.0, 0.7, 2.0)
+    drawing.metal2_box("B", 0.7, 1.0, 0.9, 2.0)
+    with pytest.raises(layout.LayoutError, match="Metal2 of A touches B"):
+        drawing.write(tmp_path / "short.gds")
+
+
+@pytest.fixture(scope="module")
+def domino():
+    return netlist.read(ROOT / "cells/ub_dc2_1/ub_dc2_1.cdl", "ub_dc2_1")
+
+
+def test_ub_dc2_1_frame(domino):
+    drawing = ub_dc2_1.build(domino)
+    boundary = region(drawing, "prBoundary").bbox()
+    assert (boundary.width(), boundary.height()) == (5760, 3780)
+    channels = region(drawing, "GatPoly") & region(drawing, "Activ")
+    assert channels.count() == 13
+    assert drawing.chain(ub_dc2_1.NMOS, "N_DYN") == [
+        "N_DYN", "VSS", "N_MIRROR", "N_DYN", "N_SET", "N_FOOT", "VSS", "N_FOOT", "Z", "N_FOOT"]
+
+
+def test_ub_dc2_1_keeper_at_the_left_end(domino):
+    # dc2_keeper_deleted takes out MKN and MKP with the code that draws them, so they
+    # hold the leftmost columns and nothing else sits on them.
+    drawing = ub_dc2_1.build(domino)
+    channels = region(drawing, "GatPoly") & region(drawing, "Activ")
+    boxes = sorted((channel.bbox().left, channel.bbox().bottom, channel.bbox()) for channel in channels.each())
+    keeper_n, keeper_p = boxes[0][2], boxes[1][2]
+    assert (keeper_n.width(), keeper_n.height()) == (1000, 300)
+    assert (keeper_p.width(), keeper_p.height()) == (500, 300)
+    assert boxes[2][0] > keeper_n.right
+
+
+def test_ub_dc2_1_longer_keeper_fails(domino, tmp_path):
+    # 12 sites leave 0.06 um to spare beside the keeper, so MKN may grow to 1.06 um
+    ub_dc2_1.build(altered(domino, ["MKN"], length=1.06)).write(tmp_path / "long.gds")
+    with pytest.raises(layout.LayoutError, match="no room for the keeper"):
+        ub_dc2_1.build(altered(domino, ["MKN"], length=1.065))
+
+
+def test_ub_dc2_1_via_room_on_a(domino):
+    # A's Via1 pad keeps exactly M1.b from N_DYN's riser; 5 nm further left is too close
+    drawing = ub_dc2_1.build(domino)
+    x, y = drawing.pin_points["A"]
+    drawing.via_room("A", x, y)
+    with pytest.raises(layout.LayoutError, match="within M1.b"):
+        drawing.via_room("A", x - 0.005, y)
+    with pytest.raises(layout.LayoutError, match="no Metal1 of B"):
+        drawing.via_room("B", x, y)
+
+
+def test_contacted_pitch_grows_with_gate_length(domino):
+    drawing = layout.Drawing("pitch", 6, domino)
+    assert drawing.contacted_pitch() == pytest.approx(0.51)
+    assert drawing.contacted_pitch(1.0) == pytest.approx(0.945)
+    assert drawing.diffusion_columns([1.0, 1.945], [1.0, 0.13]) == pytest.approx([0.31, 1.69, 2.2])
+
+
+def test_long_gate_drawn_short_fails(domino):
+    # MKN is 1 um long: a row drawn at Gat.a, or a Gat.a poly across its stripe, is refused
+    with pytest.raises(layout.LayoutError, match="only 0.13 is drawn"):
+        layout.Drawing("keeper", 6, domino).row(["MKN"], [1.5], bottom=0.48)
+    drawing = layout.Drawing("keeper", 6, domino)
+    drawing.row(["MKN"], [1.5], bottom=0.48, lengths=[1.0])
+    drawing.gate(1.5, 0.3, 0.96)
+    with pytest.raises(layout.LayoutError, match="gate of MKN"):
+        drawing.check_channels()
+    drawing.gate(1.5, 0.3, 0.96, length=1.0)
+    drawing.check_channels()

@@ -126,13 +126,13 @@ class Event:
 WORDS = {2: "two", 3: "three"}
 
 
-def c_element(name, inputs):
+def c_element(name, inputs, inverted=(("z_n", "Z"),)):
     every, some = " & ".join(inputs), " | ".join(inputs)
     return Cell(name, tuple(inputs), ("Z",),
                 lambda levels: (int(all(levels[pin] for pin in inputs) or levels["Z"] and any(levels[pin] for pin in inputs)),),
                 f"state_z = ({every}) | (state_z & ({some}));",
                 f"{WORDS[len(inputs)]}-input Muller C-element, Z = {' '.join(inputs)} + Z ({' + '.join(inputs)})",
-                (("z_n", "Z"),))
+                inverted)
 
 
 def plus_element(name):
@@ -155,7 +155,9 @@ def mutex(name):
                 (("o1", "G1"), ("o2", "G2")))
 
 
-CELLS = {cell.name: cell for cell in [c_element("ub_c2_1", ("A", "B")), plus_element("ub_ac2p_1"), mutex("ub_mutex2_1")]}
+# ub_dc2_1 keeps its state on the dynamic node N_DYN, which is low while Z is high.
+CELLS = {cell.name: cell for cell in [c_element("ub_c2_1", ("A", "B")), plus_element("ub_ac2p_1"), mutex("ub_mutex2_1"),
+                                      c_element("ub_dc2_1", ("A", "B"), (("n_dyn", "Z"),))]}
 
 
 def cell(name):
