@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library went through two reviews before the cells were built. Each row below gives the case that fails, how bad it is, what we changed in the plan, and the test or run that covers it. So far ub_c2_1, ub_ac2p_1 and ub_mutex2_1 are built. Where the part is not built yet the last column says so and names the run that will cover the row. The second review's cases were simulated on stand-in netlists in studies/second_review, and its README gives the decks, corners and figures.
+The plan of the library went through two reviews before the cells were built. Each row below gives the case that fails, how bad it is, what we changed in the plan, and the test or run that covers it. So far ub_c2_1, ub_ac2p_1, ub_mutex2_1 and ub_dc2_1 are built. Where the part is not built yet the last column says so and names the run that will cover the row. The second review's cases were simulated on stand-in netlists in studies/second_review, and its README gives the decks, corners and figures.
 
 First review
 ------------
@@ -54,7 +54,7 @@ First review
      - A fault patched into the CDL alone is replayed on a stale GDS and extraction, so the keeper-deleted cell keeps its keeper.
      - high
      - Each patch changes the CDL and the cell module together, and its build redraws and extracts the cell.
-     - ac2p_plus_swap changes cells/ub_ac2p_1/ub_ac2p_1.cdl and ubod/cells/ub_ac2p_1.py together, and its build (``make gds lef extract``) redraws and extracts the cell. signoff's faults check replays it in CI and the logic check fails it. dc2_keeper_deleted is not built yet.
+     - ac2p_plus_swap changes cells/ub_ac2p_1/ub_ac2p_1.cdl and ubod/cells/ub_ac2p_1.py together, and its build (``make gds lef extract``) redraws and extracts the cell. signoff's faults check replays it in CI and the logic check fails it. dc2_keeper_deleted does the same for ub_dc2_1's keeper (tests/faults/dc2_keeper_deleted.patch), and the retention bench (benches/retention.sp) fails the retention_ub_dc2_1 row on it at ff_1p32V_125C, where the healthy cell holds the whole 20 ms window.
    * - L3
      - Power-up without reset. The interim FIFO and the self-timed ring have no defined state, and a 7-stage ring can start with no token.
      - high

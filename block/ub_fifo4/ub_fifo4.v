@@ -15,7 +15,7 @@
 // no reset, and its grants fall once both producers hold their requests low during reset.
 //
 // Beside the FIFO a three-stage self-timed ring runs freely after reset and shows its speed on
-// RING. Its first stage is ub_ac2p_1, the others ub_c2_1. During reset the first stage's inputs
+// RING. Its stages are ub_ac2p_1, ub_c2_1 and ub_dc2_1. During reset the first stage's inputs
 // are forced high and the others' held low, so the ring always starts from 1, 0, 0 with the same
 // token count.
 module ub_fifo4 (
@@ -111,5 +111,5 @@ module ub_fifo4 (
 
   sg13g2_and2_1 hold_request_2 (.X(third_request), .A(RESET_B), .B(ring[1]));
   sg13g2_and2_1 hold_enable_2 (.X(third_enable), .A(RESET_B), .B(ring_inverted[0]));
-  ub_c2_1 ring_stage_2 (.A(third_request), .B(third_enable), .Z(ring[2]));
+  ub_dc2_1 ring_stage_2 (.A(third_request), .B(third_enable), .Z(ring[2]));
 endmodule

@@ -1,6 +1,6 @@
 # ub_fifo4
 
-The plan's block is a four-stage micropipeline FIFO with 8-bit banks of sg13g2_dlhq_1 and an arbitrated merge of two producers through ub_mutex2_1. Until ub_hsctl_1 exists, the FIFO is built in its interim form from ub_c2_1 and kit gates. The merge is in place, through the drawn ub_mutex2_1. Beside the FIFO runs the self-timed ring, which holds one stage of each cell the block does not use elsewhere, so far ub_ac2p_1.
+The plan's block is a four-stage micropipeline FIFO with 8-bit banks of sg13g2_dlhq_1 and an arbitrated merge of two producers through ub_mutex2_1. Until ub_hsctl_1 exists, the FIFO is built in its interim form from ub_c2_1 and kit gates. The merge is in place, through the drawn ub_mutex2_1. Beside the FIFO runs the self-timed ring, which holds one stage of each cell the block does not use elsewhere, so far ub_ac2p_1 and ub_dc2_1.
 
 ## Interim design
 
@@ -33,7 +33,7 @@ The mutex has no reset. Its grants are low whenever both requests are low, so th
 
 ### Ring
 
-The ring has three stages, ub_ac2p_1 and two ub_c2_1. Each stage takes the output of the stage before it and the inverted output of the stage after it. On ub_ac2p_1 the stage before drives P and the inverted next stage drives A, so the stage clears as soon as the next one has taken its token. During reset sg13g2_or2_1 gates force ub_ac2p_1's inputs high and sg13g2_and2_1 gates hold the others' low, so the ring always starts from 1, 0, 0 with two neighbours that differ. It then runs freely, and RING shows its speed.
+The ring has three stages, ub_ac2p_1, ub_c2_1 and ub_dc2_1. Each stage takes the output of the stage before it and the inverted output of the stage after it. On ub_ac2p_1 the stage before drives P and the inverted next stage drives A, so the stage clears as soon as the next one has taken its token. During reset sg13g2_or2_1 gates force ub_ac2p_1's inputs high and sg13g2_and2_1 gates hold the others' low, so the ring always starts from 1, 0, 0 with two neighbours that differ. It then runs freely, and RING shows its speed.
 
 ### Cells
 
@@ -45,8 +45,9 @@ The ring has three stages, ub_ac2p_1 and two ub_c2_1. Each stage takes the outpu
 | sg13g2_mux2_1 | | 8 | | 8 |
 | sg13g2_nor2b_1 | | 2 | | 2 |
 | sg13g2_or2_1 | | 1 | 2 | 3 |
-| ub_c2_1 | 4 | 2 | 2 | 8 |
+| ub_c2_1 | 4 | 2 | 1 | 7 |
 | ub_ac2p_1 | | | 1 | 1 |
+| ub_dc2_1 | | | 1 | 1 |
 | ub_mutex2_1 | | 1 | | 1 |
 | all | 52 | 14 | 13 | 79 |
 
@@ -61,26 +62,26 @@ The testbench also checks that the grants are never both high and never X after 
 | Result (latest `make icarus`) | Value |
 |---|---|
 | items | 256 in order, 128 from each producer |
-| FIFO full, empty | 105 times, 32 times |
+| FIFO full, empty | 105 times, 33 times |
 | requests that found the other grant high | 58 from producer 1, 54 from producer 2 |
 | grants given while both requests were high | 65, 32 to producer 1 and 33 to producer 2 |
 | of those, from requests raised in the same time step | 64, 32 to each |
-| ring | 5,263 cycles |
+| ring | 4,845 cycles |
 
 Four planted faults under tests/faults/ show that the checkers catch what they are for. One swaps two data bits of stage 1's bank, one takes stage 2's acknowledge from its own output, which loses an item, one holds the ring's first stage low in reset, which leaves the ring with no token, and one ties the merge's data select low, so producer 2's items enter as whatever DIN1 holds. All four are [[fault]] entries in signoff/ubod.toml, and tests/test_fifo_icarus.py applies them to a copy.
 
 ## Place and route
 
-`make block` runs ORFS on the ihp-sg13g2 platform with config.mk and ub_fifo4.sdc, and leaves its results under build/block. Our LEF, Liberty and GDS are added to the kit's. Synthesis adds no buffers and placement buffers no ports, so the routed block holds the same instances that Icarus ran. The resizer may still change a kit cell's drive, and in the latest run admit_second became sg13g2_nor2b_2. The block has no clock, so the SDC gives its ports a budget against a virtual clock, and CTS finds no clock net and goes on.
+`make block` runs ORFS on the ihp-sg13g2 platform with config.mk and ub_fifo4.sdc, and leaves its results under build/block. Our LEF, Liberty and GDS are added to the kit's. Synthesis adds no buffers and placement buffers no ports, so the routed block holds the same instances that Icarus ran. The resizer may still change a kit cell's drive, and in the latest run both admit gates became sg13g2_nor2b_2. The block has no clock, so the SDC gives its ports a budget against a virtual clock, and CTS finds no clock net and goes on.
 
-| Result (latest `make block`, 124 s of flow steps) | Value |
+| Result (latest `make block`, 106 s of flow steps) | Value |
 |---|---|
-| die | 106.275 by 106.275 um, core area 4801 um2 |
-| cells | 79, of 1579 um2, 33 percent of the core |
+| die | 106.445 by 106.445 um |
+| cells | 79, of 1582 um2, 33 percent of the core |
 | detailed routing | 0 violations |
 | worst slack, typical corner | 0.07 ns |
 
-The flow's time in CI is in the README's time table. signoff's routed check passes the block's GDS through the kit's DRC and LVS and finds ub_c2_1 and ub_ac2p_1 as now drawn. Timing, antennas and density are not checked there. In the flow's OpenSTA at the typical corner the worst slack is 0.07 ns against the 4 ns budget. That path strings the mutex's cross arc (RIN1 to G2) onto the acknowledge loop, which no single handshake takes. Each stage's acknowledge feeds back into the previous stage's C-element, and the ring closes on itself, which made 11 loops through our cells' arcs. STA cuts each of them at one arc. The merge adds three, and ub_fifo4.sdc names the arcs that STA cuts for them.
+The flow's time in CI is in the README's time table. signoff's routed check passes the block's GDS through the kit's DRC and LVS and finds ub_c2_1, ub_ac2p_1, ub_mutex2_1 and ub_dc2_1 as now drawn. Timing, antennas and density are not checked there. In the flow's OpenSTA at the typical corner the worst slack is 0.07 ns against the 4 ns budget. That path strings the mutex's cross arc (RIN1 to G2) onto the acknowledge loop, which no single handshake takes. Each stage's acknowledge feeds back into the previous stage's C-element, and the ring closes on itself, which made 11 loops through our cells' arcs. STA cuts each of them at one arc. The merge adds three, and ub_fifo4.sdc names the arcs that STA cuts for them.
 
 ## Rules for the final block
 

@@ -1,6 +1,6 @@
 # ub_dc2_1
 
-Two-input Muller C-element built on the noise-tolerant domino stage of "A noise-tolerant domino logic circuit with a semi-dynamic output buffer" (Novel Approach, Circuit Analysis and Noise Analysis), with Z = A B + Z (A + B). A C-element has no clock, so A and B play its part. The schematic is written and sized on its own (studies/dc2_sizing). The layout and its LEF are drawn (see Layout below), and the Liberty and Verilog views are not built yet.
+Two-input Muller C-element built on the noise-tolerant domino stage of "A noise-tolerant domino logic circuit with a semi-dynamic output buffer" (Novel Approach, Circuit Analysis and Noise Analysis), with Z = A B + Z (A + B). A C-element has no clock, so A and B play its part. The schematic is written and sized on its own (studies/dc2_sizing). The cell is drawn (see Layout below), and its LEF, Liberty at six corners and Verilog model are generated like the other cells'. It runs as the third stage of ub_fifo4's self-timed ring.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -92,3 +92,42 @@ Each keeper gate is drawn as long as its L, 1.00 um under MKN and 0.50 um under 
 | Z | middle of the PMOS row, x = 0.57 to 4.91 um, and the output strap | all along the PMOS row |
 
 Every drc, abutment, lvs, pex, lef and original item of the cell passed in `signoff run` on a copy of signoff/ubod.toml with `--only drc,abutment,lvs,pex,lef,original`. LVS matched all 13 devices, MKP at W/L 0.30/0.50 um and MKN at 0.30/1.00 um, and pex found 6.27 fF of wiring capacitance.
+
+## Retention bench
+
+benches/retention.sp is the sign-off bench behind the row retention_ub_dc2_1, and signoff runs it on the extracted cell at every corner. It holds one copy of the cell for each of the four states that leave N_DYN to the keeper, with 1 fF on Z, the smallest load of the Liberty index. Every copy starts from A = B = 0 with Z low, runs one whole handshake (A rise, B rise, A fall, B fall) and then enters its state through input edges, one every 2 ns. No node is set by an initial condition. The run then holds the inputs for 20 ms. The order of the edges leaves N_PRE charged and N_SET discharged, so that z1_a1_b0 and z0_a1_b0 are entered with the charge sharing that the set stack and the reset network can give.
+
+| State | Entry after the handshake | Held |
+|---|---|---|
+| z1_a1_b0 | A rise, B rise, B fall | Z high, A high, B low |
+| z1_a0_b1 | B rise, A rise, A fall | Z high, A low, B high |
+| z0_a1_b0 | A rise | Z low, A high, B low |
+| z0_a0_b1 | B rise | Z low, A low, B high |
+
+ubod.benches.retention reads the waveforms. A state's pause runs from its last input edge until Z has moved by 10 percent of VDD from its level 5 ns after that edge, and a state that holds through the window counts as 20 ms. The figure ub_dc2_1_pause_ms is the least pause over the states, and the script names the state that set it. The script fails without a figure when the output is missing, empty or garbled, when a state is not listed or has no waveform, and when a copy did not reach its state or the run ended before the window closed. The cell table in the script takes ub_dor2_1's states once that cell is drawn.
+
+Each row below comes from `signoff sim signoff/ubod.toml retention --corner CORNER --out build/signoff/sim_retention_ff` (and _tt, _ss). The CPU time is that of the whole command, signoff's extraction included.
+
+| Corner | ub_dc2_1_pause_ms | States | CPU |
+|---|---|---|---|
+| ff_1p32V_125C | 20 | all four held for the whole window | 6.9 s |
+| tt_1p20V_27C | 20 | all four held for the whole window | 7.2 s |
+| ss_1p08V_125C | 20 | all four held for the whole window | 7.3 s |
+
+The figure of 20 ms is the window, not a measured pause. `signoff sim signoff/ubod_corners.toml retention` gave 20 ms at the three cold corners as well.
+
+### Without the keeper
+
+tests/test_retention_bench.py writes the extracted netlist less MKP and MKN into its own folder, runs the bench on it at ff_1p32V_125C in plain ngspice, with the window cut to 2 us. Z = 1 with A low and B high is lost first, after 459.8 ns, and Z = 1 with A high and B low after 462.1 ns. Both Z = 0 states held through the 2 us. A run that holds the worst state 5 ns longer than that pause sees Z move, and one that holds it 5 ns less does not, where 5 ns is those runs' output step.
+
+The same test checks the pause against a hand calculation in the worst state, with N_DYN made a port of the netlist and held by a source. A DC sweep of that source gives the allowed swing, from VSS, where the set stack left N_DYN, to the level at which Z has fallen by 10 percent of VDD. At the middle of the swing an operating point gives the leakage into N_DYN, and a 1 MHz small-signal run gives the node's whole capacitance, wiring, gates and junctions together, from the current through the source. The extracted wiring alone is 2.76 fF of it.
+
+| Quantity | Value |
+|---|---|
+| C(N_DYN) | 6.76 fF |
+| allowed swing | 0.545 V |
+| leakage at mid-swing | 9.68 nA |
+| C times swing over leakage | 381 ns |
+| bench's pause | 459.8 ns |
+
+The bench's pause is 21 percent longer than the estimate. The estimate starts N_DYN at VSS, while A's falling edge couples it a little below VSS before the drift begins, and it takes one capacitance and one leakage for the whole swing. The test fails when the two differ by more than a factor of 1.4.
