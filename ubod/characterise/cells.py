@@ -142,6 +142,18 @@ def plus_element(name):
                 (("z_n", "Z"),))
 
 
+def precharged_or(name):
+    """Z' = EN (Z + A + B) + !EN Z (A + B): Z rises in evaluation and falls in precharge once A and B are low.
+
+    N_DYN is precharged high while Z holds a 1 in precharge, so no inner net holds Z inverted in every state.
+    """
+    return Cell(name, ("A", "B", "EN"), ("Z",),
+                lambda levels: (int(levels["EN"] and (levels["Z"] or levels["A"] or levels["B"])
+                                    or not levels["EN"] and levels["Z"] and (levels["A"] or levels["B"])),),
+                "state_z = (EN & (state_z | A | B)) | (!EN & state_z & (A | B));",
+                "precharged OR2 for PCHB pipelines, Z' = EN (Z + A + B) + !EN Z (A + B)")
+
+
 def mutex(name):
     """Two requests, two grants, never both high; the grant held keeps its place until its request falls.
 
@@ -157,7 +169,7 @@ def mutex(name):
 
 # ub_dc2_1 keeps its state on the dynamic node N_DYN, which is low while Z is high.
 CELLS = {cell.name: cell for cell in [c_element("ub_c2_1", ("A", "B")), plus_element("ub_ac2p_1"), mutex("ub_mutex2_1"),
-                                      c_element("ub_dc2_1", ("A", "B"), (("n_dyn", "Z"),))]}
+                                      c_element("ub_dc2_1", ("A", "B"), (("n_dyn", "Z"),)), precharged_or("ub_dor2_1")]}
 
 
 def cell(name):

@@ -33,7 +33,7 @@ make test   # unit tests and the FIFO in Icarus
 
 ## Sign-off
 
-`signoff run signoff/ubod.toml` signs off the library at the three CI corners (tt_1p20V_27C, ss_1p08V_125C, ff_1p32V_125C), and `make corners` runs signoff/ubod_corners.toml at the cold ones. The latest run of signoff/ubod_corners.toml, on the cold Liberty that `make corners` wrote, ended SIGNOFF OPEN. At the cold corners ub_c2_1 and ub_ac2p_1 pass every layout, logic, Liberty and arcs item, and the kit bench's delay ratio for ub_c2_1 misses as it does at the CI corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on signoff/pending. The limits come from the specification in signoff/ubod.limits.toml and signoff/ubod_corners.limits.toml, which are locked copies.
+`signoff run signoff/ubod.toml` signs off the library at the three CI corners (tt_1p20V_27C, ss_1p08V_125C, ff_1p32V_125C), and `make corners` runs signoff/ubod_corners.toml at the cold ones. The latest run at the cold corners was `signoff run signoff/ubod_corners.toml --only logic,liberty,arcs,rebuilt,spec` on the cold Liberty that the characteriser wrote, which left out the layout checks since they do not depend on the corner. Every item it ran was passed or open, with no failure off the pending list. ub_c2_1, ub_ac2p_1, ub_mutex2_1 and ub_dc2_1 passed every logic, Liberty and arcs item, mutex_overlap and retention_ub_dc2_1 passed, and the kit bench's delay ratio for ub_c2_1 missed as it does at the CI corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on signoff/pending. The limits come from the specification in signoff/ubod.limits.toml and signoff/ubod_corners.limits.toml, which are locked copies.
 
 ## Layout generator
 
@@ -61,15 +61,17 @@ The benches in benches/ are ngspice decks that signoff runs on the extracted net
 
 ## CI time
 
-.ci/run installs, builds, characterises, tests and signs off, and prints signoff/pending. The plan's budget is 60 minutes on 2 cores. The times below are from the run of .ci/run on a fresh clone of commit 3c7e207, held to 2 cores with taskset and started with an empty HOME, while nothing else ran on those cores. The install stage found the Python packages already installed. Installing them into an empty virtual environment from PyPI took 12 s more on this machine.
+.ci/run installs, builds, characterises, tests and signs off, and prints signoff/pending. The plan's budget is 60 minutes on 2 cores. The times below are from the run of .ci/run on a fresh clone of commit 8dbc6ca, held to 2 cores with taskset and started with an empty HOME. Other jobs ran on the machine's other cores, and one signoff run that was not held off those two cores overlapped the characterisation stage, so that stage reads long. In the run on commit 550c91e, with three cells, characterisation took 195 s and signoff 756 s. The install stage found the Python packages already installed.
 
 | Stage | Plan budget on 2 cores | Latest CI run |
 |---|---|---|
-| install | 3 min | 10 s |
-| layout, LEF and extraction (ub_c2_1, ub_ac2p_1) | 2 min for ten cells | 3 s |
-| characterisation (two cells at three corners, with their extraction run again) | 15 min for ten cells | 57 s |
-| unit tests and the FIFO in Icarus | | 35 s |
-| block place and route (ub_fifo4, 65 cells) | 8 min | 161 s |
-| signoff (two cells, the kit bench, the routed block and four faults) | 26 min with benches and faults | 108 s |
+| install | 3 min | 14 s |
+| layout, LEF and extraction (four cells) | 2 min for ten cells | 4 s |
+| characterisation (four cells at three corners, with their extraction run again) | 15 min for ten cells | 268 s |
+| unit tests and the FIFO in Icarus | | 103 s |
+| block place and route (ub_fifo4, 79 cells) | 8 min | 178 s |
+| signoff (four cells, the kit, mutex and retention benches, the routed block and eight faults) | 26 min with benches and faults | 715 s |
 
-ub_c2_1 takes 140 timed runs a corner (4 arcs at 25 grid points and 8 input moves at 5 slews), about 0.16 s each, so its three corners cost about 70 s of one core. ub_ac2p_1 takes 130 runs on 8 transistors and costs a little less. If every cell cost what ub_c2_1 does, ten cells would take about 6 minutes on 2 cores. The cells still to come have more arcs and more transistors, though. Counting each cell's runs from its function and weighting them by transistor count gives about 35 times ub_c2_1's work, or about 20 minutes on 2 cores, which is over the plan's 15 minutes. The three-input cells, ub_dor2_1 and ub_hsctl_1 make up most of it. The counts for ub_mutex2_1 and ub_hsctl_1 are guesses, since the characteriser does not yet handle cells with more than one output.
+The whole run took 21 minutes. Within signoff the faults took 387 s, most of it mutex_filter_bypassed, whose spec row runs the mutex bench at three corners, and dc2_keeper_deleted, which runs the retention bench.
+
+ub_c2_1 takes 140 timed runs a corner (4 arcs at 25 grid points and 8 input moves at 5 slews), about 0.16 s each, so its three corners cost about 70 s of one core. ub_ac2p_1 takes 130 runs on 8 transistors and costs a little less. If every cell cost what ub_c2_1 does, ten cells would take about 6 minutes on 2 cores. The cells still to come have more arcs and more transistors, though. Counting each cell's runs from its function and weighting them by transistor count gives about 35 times ub_c2_1's work, or about 20 minutes on 2 cores, which is over the plan's 15 minutes. The three-input cells, ub_dor2_1 and ub_hsctl_1 make up most of it. ub_mutex2_1 turned out to cost about 55 s of one core a corner and ub_dc2_1 about 20 s, both timed alone on this machine.
