@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, decks, liberty, tables, verilog
+from . import cells, decks, liberty, pulses, tables, verilog
 from .run import RunError, cores
 from .run import pool as run_pool
 
@@ -29,16 +29,33 @@ def build_liberty(names, corner_names, out, workers, extracted, work, lefs):
             states, leaky = tables.leakage_job(cell, corner, netlist, folder)
             plans.append((cell, corner, runs, states, len(jobs)))
             jobs += [timed, leaky]
-    texts = run_pool(jobs, workers)
+    # The coarse pulse sweeps run beside the timed decks, and the fine ones across the steps they find.
+    keys = [(cell, corner) for corner in corners for cell in chosen if cell.pulses]
+    coarse = {(cell.name, corner.name): pulses.coarse_trials(cell) for cell, corner in keys}
+    texts = run_pool(jobs + pulse_jobs(keys, coarse, extracted, work, "coarse"), workers)
+    found = pulse_results(keys, coarse, texts[len(jobs):])
+    fine = {(cell.name, corner.name): pulses.fine_trials(cell, found[cell.name, corner.name]) for cell, corner in keys}
+    found = pulse_results(keys, fine, run_pool(pulse_jobs(keys, fine, extracted, work, "fine"), workers))
+    widths = {key: pulses.widths(cells.cell(key[0]), results) for key, results in found.items()}
     groups = {}
     for cell, corner, runs, states, at in plans:
         result = tables.assemble(cell, corner, runs, texts[at], states, texts[at + 1])
         lef = lefs / f"{cell.name}.lef"
-        groups.setdefault(corner.name, []).extend(liberty.cell_group(cell, result, lef))
+        groups.setdefault(corner.name, []).extend(liberty.cell_group(cell, result, lef, widths.get((cell.name, corner.name))))
     out.mkdir(parents=True, exist_ok=True)
     for corner in corners:
         (out / f"ubod_{corner.name}.lib").write_text(liberty.library(corner, [groups[corner.name]]))
         print(f"wrote {out / f'ubod_{corner.name}.lib'}")
+
+
+def pulse_jobs(keys, trials, extracted, work, word):
+    return [(pulses.deck(cell, corner, extracted / f"{cell.name}.spice", trials[cell.name, corner.name]),
+             work / cell.name / corner.name / f"pulses_{word}") for cell, corner in keys]
+
+
+def pulse_results(keys, trials, texts):
+    return {(cell.name, corner.name): pulses.worked(cell, corner, trials[cell.name, corner.name], text)
+            for (cell, corner), text in zip(keys, texts)}
 
 
 def build_verilog(names, lib, out):

@@ -3,6 +3,8 @@ import dataclasses
 import itertools
 from collections import deque
 
+from .pulses import Pulse
+
 
 class CellError(Exception):
     pass
@@ -19,6 +21,7 @@ class Cell:
     verilog: str  # always-block statements on the inputs and the reg of each output
     about: str
     inverted: tuple = ()  # (inner net, output) pairs: nets that hold an output inverted, started so for leakage
+    pulses: tuple = ()  # pulses.Pulse entries, each of which Liberty bounds with a min_pulse_width
 
     def settle(self, vector, state):
         """The outputs that the input vector leaves, starting from state, or None where they never settle."""
@@ -146,12 +149,15 @@ def precharged_or(name):
     """Z' = EN (Z + A + B) + !EN Z (A + B): Z rises in evaluation and falls in precharge once A and B are low.
 
     N_DYN is precharged high while Z holds a 1 in precharge, so no inner net holds Z inverted in every state.
+    A and B may fall in evaluation with Z held, so a pulse on either while EN = 1 must be long enough to
+    discharge N_DYN for good.
     """
     return Cell(name, ("A", "B", "EN"), ("Z",),
                 lambda levels: (int(levels["EN"] and (levels["Z"] or levels["A"] or levels["B"])
                                     or not levels["EN"] and levels["Z"] and (levels["A"] or levels["B"])),),
                 "state_z = (EN & (state_z | A | B)) | (!EN & state_z & (A | B));",
-                "precharged OR2 for PCHB pipelines, Z' = EN (Z + A + B) + !EN Z (A + B)")
+                "precharged OR2 for PCHB pipelines, Z' = EN (Z + A + B) + !EN Z (A + B)",
+                pulses=(Pulse("A", (0, 0, 1), (0,)), Pulse("B", (0, 0, 1), (0,))))
 
 
 def mutex(name):

@@ -44,7 +44,22 @@ def statetable(cell):
     return [f"    statetable (\"{' '.join(cell.inputs)}\", \"{names}\") {{", f"      table : \"{rows}\";", "    }"]
 
 
-def cell_group(cell, result, lef):
+def pulse_groups(cell, pin, widths):
+    """min_pulse_width of the pin in each state that bounds it: rise_constraint for a high pulse, fall for a low one."""
+    lines = []
+    for pulse, row in widths.items():
+        if pulse.pin != pin:
+            continue
+        when = pulse.when(cell)
+        kind = "rise_constraint" if pulse.level(cell) else "fall_constraint"
+        lines += ["      timing () {", f"        related_pin : \"{pin}\";", "        timing_type : min_pulse_width;",
+                  f"        when : \"{when}\";", f"        sdf_cond : \"{sdf(when)}\";"]
+        lines += table(kind, "pulse_slew", row, 1e-9, "        ")
+        lines.append("      }")
+    return lines
+
+
+def cell_group(cell, result, lef, widths=None):
     lines = [f"  cell ({cell.name}) {{", f"    area : {area(lef):.6g};",
              f"    cell_leakage_power : {sum(result.leakage.values()) / len(result.leakage) / 1e-12:.6g};"]
     for when, watts in result.leakage.items():
@@ -65,6 +80,7 @@ def cell_group(cell, result, lef):
                 if edge in edges:
                     lines += table(kind, "energy_slew", edges[edge], 1e-12, "        ")
             lines.append("      }")
+        lines += pulse_groups(cell, pin, widths or {})
         lines.append("    }")
     for output, node in nodes(cell).items():
         lines += [f"    pin ({output}) {{", "      direction : output;", "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
@@ -138,6 +154,10 @@ def library(corner, groups):
              "  }",
              "  power_lut_template (energy_slew) {",
              "    variable_1 : input_transition_time;",
+             f"    index_1 (\"{slews}\");",
+             "  }",
+             "  lu_table_template (pulse_slew) {",
+             "    variable_1 : related_pin_transition;",
              f"    index_1 (\"{slews}\");",
              "  }"]
     for group in groups:
