@@ -1,6 +1,6 @@
 # ubod library: build, views and tests
 PYTHON ?= python3
-CELLS := ub_c2_1 ub_ac2p_1 ub_mutex2_1 ub_dc2_1
+CELLS := ub_c2_1 ub_ac2p_1 ub_mutex2_1 ub_dc2_1 ub_dor2_1
 SIGNOFF := signoff
 
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -6,7 +6,7 @@ import pytest
 
 from table_edits import shifted_table
 from ubod import layout, netlist, rules
-from ubod.cells import ub_ac2p_1, ub_c2_1, ub_dc2_1, ub_mutex2_1
+from ubod.cells import ub_ac2p_1, ub_c2_1, ub_dc2_1, ub_dor2_1, ub_mutex2_1
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -234,3 +234,44 @@ def test_long_gate_drawn_short_fails(domino):
         drawing.check_channels()
     drawing.gate(1.5, 0.3, 0.96, length=1.0)
     drawing.check_channels()
+
+
+@pytest.fixture(scope="module")
+def domino_or():
+    return netlist.read(ROOT / "cells/ub_dor2_1/ub_dor2_1.cdl", "ub_dor2_1")
+
+
+def test_ub_dor2_1_frame(domino_or):
+    drawing = ub_dor2_1.build(domino_or)
+    boundary = region(drawing, "prBoundary").bbox()
+    assert (boundary.width(), boundary.height()) == (10560, 3780)
+    channels = region(drawing, "GatPoly") & region(drawing, "Activ")
+    assert channels.count() == 22
+    # MEN stays between M6's drain and Z, so a fault that deletes it touches one diffusion
+    assert drawing.chain(*ub_dor2_1.NMOS_RUNS[1]) == [
+        "N_DYN", "N_FOOT", "N_DYN", "N_FOOT", "N_BUF", "Z", "N_CLEAR", "VSS", "N_CLEAR", "Z"]
+
+
+def test_ub_dor2_1_too_few_sites_fails(domino_or, monkeypatch):
+    monkeypatch.setattr(ub_dor2_1, "SITES", 21)
+    with pytest.raises(layout.LayoutError, match="no room for MZBN"):
+        ub_dor2_1.build(domino_or)
+
+
+def test_ub_dor2_1_narrow_or_pair_fails(domino_or):
+    # N_DYN's contact between MB and MA sits on n_high, so both need the row's width
+    with pytest.raises(layout.LayoutError, match="differ in width"):
+        ub_dor2_1.build(altered(domino_or, ["MA"], width=0.5))
+    with pytest.raises(layout.LayoutError, match="full width"):
+        ub_dor2_1.build(altered(domino_or, ["MA", "MB"], width=0.5))
+
+
+def test_ub_dor2_1_via_room_on_a(domino_or):
+    # A's Via1 pad may slide 0.14 um toward B's pad and no further
+    drawing = ub_dor2_1.build(domino_or)
+    x, y = drawing.pin_points["A"]
+    drawing.via_room("A", round(x - 0.14, 3), y)
+    with pytest.raises(layout.LayoutError, match="within M1.b"):
+        drawing.via_room("A", round(x - 0.145, 3), y)
+    with pytest.raises(layout.LayoutError, match="no Metal1 of EN"):
+        drawing.via_room("EN", x, y)

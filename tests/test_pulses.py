@@ -74,11 +74,11 @@ def test_fine_sweep_lies_inside_its_bracket():
 
 
 def test_width_is_the_least_working_one_times_the_margin():
-    trials = {pulses.Trial(PULSE_A, slew, width): width >= 40e-12 for slew in decks.SLEWS for width in (20e-12, 30e-12, 40e-12, 50e-12)}
-    trials |= {pulses.Trial(DOR2.pulses[1], slew, width): width >= 30e-12 for slew in decks.SLEWS for width in (20e-12, 30e-12, 40e-12)}
+    trials = {pulses.Trial(PULSE_A, slew, width): width >= 40e-12 for slew in pulses.SLEWS for width in (20e-12, 30e-12, 40e-12, 50e-12)}
+    trials |= {pulses.Trial(DOR2.pulses[1], slew, width): width >= 30e-12 for slew in pulses.SLEWS for width in (20e-12, 30e-12, 40e-12)}
     found = pulses.widths(DOR2, trials)
-    assert found[PULSE_A] == pytest.approx([pulses.MARGIN * 40e-12] * len(decks.SLEWS))
-    assert found[DOR2.pulses[1]] == pytest.approx([pulses.MARGIN * 30e-12] * len(decks.SLEWS))
+    assert found[PULSE_A] == pytest.approx([pulses.MARGIN * 40e-12] * len(pulses.SLEWS))
+    assert found[DOR2.pulses[1]] == pytest.approx([pulses.MARGIN * 30e-12] * len(pulses.SLEWS))
 
 
 def test_margin_leaves_the_disturbed_run_below_the_threshold():
@@ -125,8 +125,8 @@ def test_pulse_that_moves_nothing_fails():
 
 
 def test_liberty_bounds_a_high_pulse_with_rise_constraint():
-    lines = liberty.pulse_groups(DOR2, "A", {PULSE_A: [1e-10] * len(decks.SLEWS)})
+    lines = liberty.pulse_groups(DOR2, "A", {PULSE_A: [1e-10] * len(pulses.SLEWS)})
     text = "\n".join(lines)
     assert "timing_type : min_pulse_width;" in text and 'when : "!B&EN";' in text
     assert "rise_constraint (pulse_slew)" in text and "fall_constraint" not in text
-    assert liberty.pulse_groups(DOR2, "EN", {PULSE_A: [1e-10] * len(decks.SLEWS)}) == []
+    assert liberty.pulse_groups(DOR2, "EN", {PULSE_A: [1e-10] * len(pulses.SLEWS)}) == []

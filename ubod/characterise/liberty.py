@@ -2,7 +2,7 @@
 import re
 from pathlib import Path
 
-from . import decks
+from . import decks, pulses
 
 GENERATOR = "python3 -m ubod.characterise"
 
@@ -158,7 +158,7 @@ def library(corner, groups):
              "  }",
              "  lu_table_template (pulse_slew) {",
              "    variable_1 : related_pin_transition;",
-             f"    index_1 (\"{slews}\");",
+             f"    index_1 (\"{numbers(pulses.SLEWS, 1e-9)}\");",
              "  }"]
     for group in groups:
         lines += group

@@ -9,6 +9,11 @@ import dataclasses
 from . import decks
 from .run import RunError, measures
 
+# Input slews of the pulse table. At 2.5 ns a pulse of any width that crosses half the swing
+# sets Z of ub_dor2_1 at ff_1p32V_125C, since the input dwells near mid-rail for nanoseconds,
+# so the table stops at 1.263 ns and STA extrapolates beyond it.
+SLEWS = decks.SLEWS[:4]
+
 # widths in seconds, 50 to 50 percent of the swing
 COARSE = tuple(2e-12 * 2 ** step for step in range(12))
 FINE_STEPS = 12
@@ -154,13 +159,13 @@ def fine(low, high):
 
 
 def coarse_trials(cell):
-    return [Trial(pulse, slew, width) for pulse in cell.pulses for slew in decks.SLEWS for width in COARSE]
+    return [Trial(pulse, slew, width) for pulse in cell.pulses for slew in SLEWS for width in COARSE]
 
 
 def fine_trials(cell, results):
     trials = []
     for pulse in cell.pulses:
-        for slew in decks.SLEWS:
+        for slew in SLEWS:
             low, high = least(COARSE, [results[Trial(pulse, slew, width)] for width in COARSE])
             trials += [Trial(pulse, slew, width) for width in (low, *fine(low, high), high)]
     return trials
@@ -171,7 +176,7 @@ def widths(cell, results):
     found = {}
     for pulse in cell.pulses:
         row = []
-        for slew in decks.SLEWS:
+        for slew in SLEWS:
             trials = [trial for trial in results if trial.pulse == pulse and trial.slew == slew]
             _, working = least([trial.width for trial in trials], [results[trial] for trial in trials])
             row.append(MARGIN * working)
