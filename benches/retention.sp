@@ -1,4 +1,4 @@
-* retention bench: each kept or floating state of ub_dc2_1 entered by a handshake, then held for 20 ms
+* retention bench: each kept or floating state of ub_dc2_1 and ub_dor2_1 entered by a handshake, then held for 20 ms
 
 * Z carries 1 fF, the smallest load of the Liberty index. The buffer drives Z in every held
 * state, so the load hardly matters. On the keeper-deleted copy at ff, 300 fF shortened the
@@ -11,6 +11,14 @@
 .param edge = 290p
 .param lead = 1n
 .param slot = 2n
+
+* ub_dor2_1's stalled token follows the shortest legal pulse on A, Liberty's min_pulse_width
+* at the fastest index slew, between the 50 percent crossings. Its edges take 31 ps from rail to
+* rail, the 18.6 ps slew between 20 and 80 percent. A plain deck cannot read its own corner's
+* Liberty, so the pulse is the largest such width over the six corners, the shortest pulse that
+* is legal at every one; tests/test_retention_bench.py holds it to the committed Liberty.
+.param pulse_edge = {18.6p/0.6}
+.param dor2_pulse = 201.587p
 
 * The window runs from each state's last input edge, 13.3 ns at the latest. The run's end is
 * kept round, since the control block passes it on to six digits.
@@ -70,9 +78,58 @@ cub_dc2_1_z1_a0_b1 z_ub_dc2_1_z1_a0_b1 0 {load}
 cub_dc2_1_z0_a1_b0 z_ub_dc2_1_z0_a1_b0 0 {load}
 cub_dc2_1_z0_a0_b1 z_ub_dc2_1_z0_a0_b1 0 {load}
 
+* ub_dor2_1 starts from EN = A = B = 0 with Z low, which the clear path sets at the operating
+* point. Every copy runs one PCHB handshake on B (EN rise, B rise, EN fall, B fall in slots 0
+* to 3), which leaves z0_a0_b0_en0 with Z cleared in precharge, and then enters its state from
+* slot 4 on. A copy is named after the state it holds, Z then A, B and EN.
+
+* handshake only
+va_ub_dor2_1_z0_a0_b0_en0 a_ub_dor2_1_z0_a0_b0_en0 0 0
+vb_ub_dor2_1_z0_a0_b0_en0 b_ub_dor2_1_z0_a0_b0_en0 0 pwl(0 0 {lead+slot} 0 {lead+slot+edge} {vdd}
++ {lead+3*slot} {vdd} {lead+3*slot+edge} 0)
+ven_ub_dor2_1_z0_a0_b0_en0 en_ub_dor2_1_z0_a0_b0_en0 0 pwl(0 0 {lead} 0 {lead+edge} {vdd}
++ {lead+2*slot} {vdd} {lead+2*slot+edge} 0)
+
+* slots 4 to 6: EN rise, A rise, EN fall
+va_ub_dor2_1_z1_a1_b0_en0 a_ub_dor2_1_z1_a1_b0_en0 0 pwl(0 0 {lead+5*slot} 0 {lead+5*slot+edge} {vdd})
+vb_ub_dor2_1_z1_a1_b0_en0 b_ub_dor2_1_z1_a1_b0_en0 0 pwl(0 0 {lead+slot} 0 {lead+slot+edge} {vdd}
++ {lead+3*slot} {vdd} {lead+3*slot+edge} 0)
+ven_ub_dor2_1_z1_a1_b0_en0 en_ub_dor2_1_z1_a1_b0_en0 0 pwl(0 0 {lead} 0 {lead+edge} {vdd}
++ {lead+2*slot} {vdd} {lead+2*slot+edge} 0 {lead+4*slot} 0 {lead+4*slot+edge} {vdd}
++ {lead+6*slot} {vdd} {lead+6*slot+edge} 0)
+
+* slot 4: EN rise
+va_ub_dor2_1_z0_a0_b0_en1 a_ub_dor2_1_z0_a0_b0_en1 0 0
+vb_ub_dor2_1_z0_a0_b0_en1 b_ub_dor2_1_z0_a0_b0_en1 0 pwl(0 0 {lead+slot} 0 {lead+slot+edge} {vdd}
++ {lead+3*slot} {vdd} {lead+3*slot+edge} 0)
+ven_ub_dor2_1_z0_a0_b0_en1 en_ub_dor2_1_z0_a0_b0_en1 0 pwl(0 0 {lead} 0 {lead+edge} {vdd}
++ {lead+2*slot} {vdd} {lead+2*slot+edge} 0 {lead+4*slot} 0 {lead+4*slot+edge} {vdd})
+
+* slots 4 and 5: EN rise, then the shortest legal pulse on A, the stalled token
+va_ub_dor2_1_z1_a0_b0_en1 a_ub_dor2_1_z1_a0_b0_en1 0 pwl(0 0 {lead+5*slot} 0 {lead+5*slot+pulse_edge} {vdd}
++ {lead+5*slot+dor2_pulse} {vdd} {lead+5*slot+dor2_pulse+pulse_edge} 0)
+vb_ub_dor2_1_z1_a0_b0_en1 b_ub_dor2_1_z1_a0_b0_en1 0 pwl(0 0 {lead+slot} 0 {lead+slot+edge} {vdd}
++ {lead+3*slot} {vdd} {lead+3*slot+edge} 0)
+ven_ub_dor2_1_z1_a0_b0_en1 en_ub_dor2_1_z1_a0_b0_en1 0 pwl(0 0 {lead} 0 {lead+edge} {vdd}
++ {lead+2*slot} {vdd} {lead+2*slot+edge} 0 {lead+4*slot} 0 {lead+4*slot+edge} {vdd})
+
+xub_dor2_1_z0_a0_b0_en0 a_ub_dor2_1_z0_a0_b0_en0 b_ub_dor2_1_z0_a0_b0_en0 en_ub_dor2_1_z0_a0_b0_en0
++ z_ub_dor2_1_z0_a0_b0_en0 vdd 0 ub_dor2_1
+xub_dor2_1_z1_a1_b0_en0 a_ub_dor2_1_z1_a1_b0_en0 b_ub_dor2_1_z1_a1_b0_en0 en_ub_dor2_1_z1_a1_b0_en0
++ z_ub_dor2_1_z1_a1_b0_en0 vdd 0 ub_dor2_1
+xub_dor2_1_z0_a0_b0_en1 a_ub_dor2_1_z0_a0_b0_en1 b_ub_dor2_1_z0_a0_b0_en1 en_ub_dor2_1_z0_a0_b0_en1
++ z_ub_dor2_1_z0_a0_b0_en1 vdd 0 ub_dor2_1
+xub_dor2_1_z1_a0_b0_en1 a_ub_dor2_1_z1_a0_b0_en1 b_ub_dor2_1_z1_a0_b0_en1 en_ub_dor2_1_z1_a0_b0_en1
++ z_ub_dor2_1_z1_a0_b0_en1 vdd 0 ub_dor2_1
+
+cub_dor2_1_z0_a0_b0_en0 z_ub_dor2_1_z0_a0_b0_en0 0 {load}
+cub_dor2_1_z1_a1_b0_en0 z_ub_dor2_1_z1_a1_b0_en0 0 {load}
+cub_dor2_1_z0_a0_b0_en1 z_ub_dor2_1_z0_a0_b0_en1 0 {load}
+cub_dor2_1_z1_a0_b0_en1 z_ub_dor2_1_z1_a0_b0_en1 0 {load}
+
 .control
-set cells = ( ub_dc2_1 )
-set states = ( z1_a1_b0 z1_a0_b1 z0_a1_b0 z0_a0_b1 )
+set dc2_states = ( z1_a1_b0 z1_a0_b1 z0_a1_b0 z0_a0_b1 )
+set dor2_states = ( z0_a0_b0_en0 z1_a1_b0_en0 z0_a0_b0_en1 z1_a0_b0_en1 )
 
 * The step grows to 20 us once every copy is still, some thousand steps over the window.
 tran 10p $&stop 0 20u
@@ -82,19 +139,21 @@ set wr_singlescale
 set wr_vecnames
 set numdgt = 10
 set waves = ( )
-foreach cell $cells
-  foreach state $states
-    set waves = ( $waves v(a_{$cell}_{$state}) v(b_{$cell}_{$state}) v(z_{$cell}_{$state}) )
-  end
+foreach state $dc2_states
+  set waves = ( $waves v(a_ub_dc2_1_{$state}) v(b_ub_dc2_1_{$state}) v(z_ub_dc2_1_{$state}) )
+end
+foreach state $dor2_states
+  set waves = ( $waves v(a_ub_dor2_1_{$state}) v(b_ub_dor2_1_{$state}) v(en_ub_dor2_1_{$state}) v(z_ub_dor2_1_{$state}) )
 end
 wrdata retention_waves.txt $waves
 
 echo "vdd $&full" > retention_runs.txt
 echo "cell state file" >> retention_runs.txt
-foreach cell $cells
-  foreach state $states
-    echo "$cell $state retention_waves.txt" >> retention_runs.txt
-  end
+foreach state $dc2_states
+  echo "ub_dc2_1 $state retention_waves.txt" >> retention_runs.txt
+end
+foreach state $dor2_states
+  echo "ub_dor2_1 $state retention_waves.txt" >> retention_runs.txt
 end
 .endc
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library went through two reviews before the cells were built. Each row below gives the case that fails, how bad it is, what we changed in the plan, and the test or run that covers it. So far ub_c2_1, ub_ac2p_1, ub_mutex2_1 and ub_dc2_1 are built. Where the part is not built yet the last column says so and names the run that will cover the row. The second review's cases were simulated on stand-in netlists in studies/second_review, and its README gives the decks, corners and figures.
+The plan of the library went through two reviews before the cells were built. Each row below gives the case that fails, how bad it is, what we changed in the plan, and the test or run that covers it. So far ub_c2_1, ub_ac2p_1, ub_mutex2_1, ub_dc2_1 and ub_dor2_1 are built. Where the part is not built yet the last column says so and names the run that will cover the row. The second review's cases were simulated on stand-in netlists in studies/second_review, and its README gives the decks, corners and figures.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - ub_dor2_1 as the paper draws it, long precharge with A = B = 0 at ff 1.32 V 125 C. Z floats and leakage lifts it from 0 to 0.76 V within 1 us.
      - high
      - Weak inverter pair on Z. The retention bench pauses in every state that leaves a node floating or kept.
-     - Not built yet. The retention_ub_dor2_1 row at ff_1p32V_125C will cover it.
+     - ub_dor2_1 has a weak output keeper (MZBP, MZBN, MKZ). The retention bench holds it at EN = 0 with A = B = 0 and Z = 0 for 20 ms on the extracted cell, and the retention_ub_dor2_1 row passes at the three CI corners, ff_1p32V_125C among them.
    * - O1
      - ub_hsctl_1 with LT = !X. The latch reopens while ROUT still offers the item, and a token model lost items on every seed.
      - high
@@ -29,12 +29,12 @@ First review
      - ub_dor2_1 in precharge with Z = 0 when A rises. M1, the A device and M6 lift Z to between 0.27 and 0.46 V.
      - high
      - Defined behaviour, an input rising in precharge leaves Z at 0, with an EN-gated device between M6 and Z.
-     - Not built yet. The logic check (precharge = "!EN") and the retention rows will cover it.
+     - ub_dor2_1's EN-gated device MEN and its clear path. The logic check passes on the extracted cell at the three CI corners, judged without the precharge key. On the schematic an input rising in precharge moved Z by at most 5.0 mV (studies/dor2_sizing). With MEN deleted Z lifts only 52 to 95 mV, inside the logic check's band, and tests/test_pchb_bench.py catches that copy by its supply current instead.
    * - L1
      - ub_dor2_1 in a PCHB pipeline holds Z through precharge, while the enable waits for Z to go neutral, so the first token deadlocks.
      - high
      - Z falls in precharge once A and B are both low, Z' = EN (Z + A + B) + !EN Z (A + B).
-     - Not built yet. The logic check and the PCHB ring bench (pchb_cycles row) will cover it.
+     - The PCHB ring bench (benches/pchb.sp), three stages of two ub_dor2_1 each with one token, completed 26, 17 and 38 cycles at tt, ss and ff on the extracted cells, and the pchb_cycles row passes.
    * - L1b
      - ub_dor2_1 with EN rising while A is still high. Z dips to 0.87 V at ss 1.08 V 125 C.
      - medium
@@ -114,7 +114,7 @@ A case holds when the simulation shows the failure it describes against the plan
      - does not hold
      - low
      - A and B may fall while EN = 1 with Z holding, and the cell is judged without precharge = "!EN". The state is named in the retention and noise benches and in Liberty's leakage states. N_DYN gets a full keeper pair in evaluation and Liberty a min_pulse_width on A and B (see the review of the changes, row 2). doc/cells/ub_dor2_1.md holds these rules.
-     - Now case4_dor2_stall in studies/second_review. Later the retention bench's pause in this state, not built yet.
+     - The retention bench holds the stalled token, entered after the shortest pulse that Liberty allows at every corner, for the whole 20 ms window at the three CI corners, and ub_dor2_1's Liberty carries the min_pulse_width, which signoff's arcs check simulates.
 
 Review of the changes
 ---------------------
@@ -139,7 +139,7 @@ The rules that the second review's cases led to (doc/cells/ub_hsctl_1.md, ub_mut
      - ub_dor2_1 with inputs allowed to fall in evaluation has no minimum pulse. At ss with 30 fF a 60 ps pulse on A left Z near 0.89 V for 50 ns before it fell to 0.
      - medium
      - A full keeper pair on N_DYN during evaluation is a rule, Liberty carries a min_pulse_width on A and B while EN = 1, and the stalled state is entered after the shortest legal pulse.
-     - Not built yet. signoff's arcs check simulates the pulse width, and the retention and noise benches the state.
+     - Liberty carries min_pulse_width on A and B when EN = 1, from our own pulse search, and signoff's arcs check passes it at the three CI corners. The retention bench holds the stalled state. The noise bench is not built yet.
    * - 3
      - The note gave the wrong reason for leaving off precharge = "!EN". The key drops only evaluation moves that return an output to its precharged level, and this statetable has none, so it adds no move.
      - low

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from ubod.benches import retention
+from ubod.characterise import liberty
 
 from plain_ngspice import MODELS, kit_root, start_up
 
@@ -17,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/retention"
 BENCH = ROOT / "benches/retention.sp"
 DC2_EXTRACTED = ROOT / "build/extracted/ub_dc2_1.spice"
+DOR2_SCHEMATIC = ROOT / "cells/ub_dor2_1/ub_dor2_1.cdl"
 
 WAVES_FILE = "retention_waves.txt"
 STATES = retention.CELLS["ub_dc2_1"]
@@ -72,6 +74,18 @@ def test_written_folder(tmp_path, capsys):
     assert "for the whole 20 ms window" not in text
 
 
+def test_written_folder_dor2(tmp_path, capsys):
+    """ub_dor2_1's figure is printed after ub_dc2_1's, from the stalled token at 12 ms."""
+    code, text, _ = script(run_folder(tmp_path), capsys)
+    assert code == 0
+    assert printed(text, "ub_dor2_1_pause_ms") == pytest.approx(12.0, abs=1e-6)
+    assert text.index("ub_dc2_1_pause_ms") < text.index("ub_dor2_1_pause_ms")
+    assert "ub_dor2_1's least pause comes from z1_a0_b0_en1, Z high with A low, B low and EN high\n" in text
+    assert ("ub_dor2_1 z0_a0_b0_en0 (Z low with A low, B low and EN low) held Z for 15 ms, "
+            "then Z left 0.0000 V") in text
+    assert "ub_dor2_1 z1_a1_b0_en0 (Z high with A high, B low and EN low) held Z within 10% of VDD" in text
+
+
 @pytest.mark.parametrize("reverse", [False, True])
 @pytest.mark.parametrize("waves, state", [("least_first.txt", "z1_a1_b0"), ("least_last.txt", "z0_a0_b1")])
 def test_least_pause_in_either_order(waves, state, reverse, tmp_path, capsys):
@@ -80,6 +94,26 @@ def test_least_pause_in_either_order(waves, state, reverse, tmp_path, capsys):
     assert code == 0
     assert printed(text, "ub_dc2_1_pause_ms") == pytest.approx(1.5, abs=1e-6)
     assert f"least pause comes from {state}, " in text
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("waves, state", [("dor2_least_first.txt", "z0_a0_b0_en0"),
+                                          ("dor2_least_last.txt", "z1_a0_b0_en1")])
+def test_dor2_least_pause_in_either_order(waves, state, reverse, tmp_path, capsys):
+    """3 ms and 7 ms on ub_dor2_1, the shorter in its first column once and in its last once."""
+    code, text, _ = script(run_folder(tmp_path, waves, reverse), capsys)
+    assert code == 0
+    assert printed(text, "ub_dor2_1_pause_ms") == pytest.approx(3.0, abs=1e-6)
+    assert printed(text, "ub_dc2_1_pause_ms") == 20.0
+    assert f"ub_dor2_1's least pause comes from {state}, " in text
+
+
+@pytest.mark.parametrize("waves, figure", [("dor2_sag_under.txt", 20.0), ("dor2_sag_over.txt", 5.0 + 1e-3 * 0.1 / 0.101)])
+def test_dor2_sag_near_ten_percent(waves, figure, tmp_path, capsys):
+    """The stalled token's Z sags at 5 ms by 9.9 or 10.1 percent of VDD on a 1 us ramp."""
+    code, text, _ = script(run_folder(tmp_path, waves), capsys)
+    assert code == 0
+    assert printed(text, "ub_dor2_1_pause_ms") == pytest.approx(figure, abs=1e-6)
 
 
 @pytest.mark.parametrize("order", [(3e-3, 2e-3), (2e-3, 3e-3)])
@@ -114,7 +148,7 @@ def test_loss_near_the_window_end(waves, figure, held, tmp_path, capsys):
     code, text, _ = script(run_folder(tmp_path, waves), capsys)
     assert code == 0
     assert printed(text, "ub_dc2_1_pause_ms") == pytest.approx(figure, abs=1e-6)
-    assert ("whole 20 ms window" in text) == held
+    assert ("every state of ub_dc2_1 held Z for the whole 20 ms window" in text) == held
 
 
 # Output that must fail, never printing a figure
@@ -127,6 +161,9 @@ def test_loss_near_the_window_end(waves, figure, held, tmp_path, capsys):
     ("z_not_set.txt", "z1_a1_b0 never entered its state: Z stands at 0 V"),
     ("no_moves.txt", "z0_a1_b0 never entered its state: no input moved"),
     ("input_not_held.txt", "z0_a0_b1: B is not held at 1.2 V through the window"),
+    ("dor2_token_not_set.txt", "ub_dor2_1 z1_a0_b0_en1 never entered its state: Z stands at 0 V"),
+    ("dor2_en_not_held.txt", "ub_dor2_1 z1_a1_b0_en0: EN is not held at 0 V through the window"),
+    ("dor2_no_column.txt", "has no column v(en_ub_dor2_1_z0_a0_b0_en1)"),
 ])
 def test_bad_waveforms_fail(waves, message, tmp_path, capsys):
     code, text, error = script(run_folder(tmp_path, waves), capsys)
@@ -153,6 +190,9 @@ def swap_text(folder, old, new):
     (lambda folder: swap_text(folder, "vdd 1.2", "vdd 1.2V"), "is not a number"),
     (lambda folder: swap_text(folder, "cell state file\n", ""), "has no column line"),
     (lambda folder: drop_line(folder, "ub_dc2_1 z0_a1_b0"), "ub_dc2_1 z0_a1_b0 never ran"),
+    (lambda folder: drop_line(folder, "ub_dor2_1 z1_a0_b0_en1"), "ub_dor2_1 z1_a0_b0_en1 never ran"),
+    (lambda folder: drop_line(folder, "ub_dor2_1 z0_a0_b0_en0"), "ub_dor2_1 z0_a0_b0_en0 never ran"),
+    (lambda folder: swap_text(folder, "ub_dor2_1 z1_a0_b0_en1", "ub_dor2_1 z1_a0_b0"), "names state 'z1_a0_b0'"),
     (lambda folder: swap_text(folder, "ub_dc2_1 z1_a0_b1", "ub_dc2_1 z1_a1_b1"), "names state 'z1_a1_b1'"),
     (lambda folder: swap_text(folder, "z0_a1_b0 retention_waves.txt", "z0_a1_b0 retention_waves.txt extra"),
      "has 4 fields, not 3"),
@@ -173,6 +213,99 @@ def test_no_folder_fails(monkeypatch, capsys):
     assert retention.main([]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "SIGNOFF_DIR is not set" in captured.err
+
+
+# The stalled token's pulse against Liberty
+
+FASTEST_SLEW_NS = 0.0186
+
+
+def liberty_pulse(path):
+    """ub_dor2_1's min_pulse_width on A while B is low and EN high at the fastest slew, in seconds."""
+    library = liberty.read(path)
+    cells = [cell for cell in library.all("cell") if cell.name == "ub_dor2_1"]
+    if len(cells) != 1:
+        raise liberty.LibertyError(f"{path.name} has no cell ub_dor2_1")
+    pins = [pin for pin in cells[0].all("pin") if pin.name == "A"]
+    groups = [timing for pin in pins for timing in pin.all("timing")
+              if (timing.attributes.get("timing_type"), timing.attributes.get("related_pin"),
+                  timing.attributes.get("when")) == ("min_pulse_width", "A", "!B&EN")]
+    if len(groups) != 1:
+        raise liberty.LibertyError(f"{path.name} has {len(groups)} min_pulse_width groups on ub_dor2_1's A "
+                                   f"when !B&EN, not 1")
+    tables = groups[0].all("rise_constraint")
+    if len(tables) != 1:
+        raise liberty.LibertyError(f"{path.name}: ub_dor2_1's pulse group has no single rise_constraint")
+    templates = [group for group in library.all("lu_table_template") if group.name == tables[0].name]
+    index = tables[0].attributes.get("index_1") or (templates[0].attributes.get("index_1") if templates else None)
+    if not index:
+        raise liberty.LibertyError(f"{path.name}: no index for template {tables[0].name!r}")
+    slews = [float(number) for number in index[0][0].split(",")]
+    matches = [at for at, slew in enumerate(slews) if abs(slew - FASTEST_SLEW_NS) < 1e-9]
+    if len(matches) != 1:
+        raise liberty.LibertyError(f"{path.name}: the pulse table has no slew of {FASTEST_SLEW_NS} ns")
+    return liberty.values(tables[0])[0][matches[0]] * 1e-9
+
+
+def deck_pulse():
+    found = re.findall(r"^\.param dor2_pulse = (\S+)$", BENCH.read_text(), re.M)
+    assert len(found) == 1, "the deck sets dor2_pulse once"
+    value = found[0]
+    scale = {"p": 1e-12, "n": 1e-9}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+
+
+def test_dor2_pulse_is_the_largest_liberty_width():
+    """The deck's pulse is the largest min_pulse_width of the six committed Liberty files, within 0.1 percent."""
+    paths = sorted((ROOT / "lib").glob("ubod_*.lib"))
+    assert len(paths) == 6, [path.name for path in paths]
+    widths = {}
+    for path in paths:
+        try:
+            widths[path.name] = liberty_pulse(path)
+        except (OSError, liberty.LibertyError) as error:
+            pytest.fail(f"{path.relative_to(ROOT)}: {error}")
+    assert deck_pulse() == pytest.approx(max(widths.values()), rel=1e-3), widths
+
+
+LIBERTY_CELL = """library (case) {
+  lu_table_template (pulse_slew) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.0186, 0.174");
+  }
+  cell (ub_dor2_1) {
+    pin (A) {
+      direction : input;
+      timing () {
+        related_pin : "A";
+        timing_type : min_pulse_width;
+        when : "WHEN";
+        rise_constraint (pulse_slew) {
+          values ("0.100794, 0.253984");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("when, width", [("!B&EN", 100.794e-12), ("!A&EN", None)])
+def test_liberty_pulse_read_or_missing(when, width, tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(LIBERTY_CELL.replace("WHEN", when))
+    if width:
+        assert liberty_pulse(path) == pytest.approx(width, rel=1e-9)
+    else:
+        with pytest.raises(liberty.LibertyError, match="0 min_pulse_width groups"):
+            liberty_pulse(path)
+
+
+def test_liberty_without_the_cell_fails(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(LIBERTY_CELL.replace("ub_dor2_1", "ub_dc2_1"))
+    with pytest.raises(liberty.LibertyError, match="has no cell ub_dor2_1"):
+        liberty_pulse(path)
 
 
 # The keeper-deleted copy against the extracted netlist it comes from
@@ -201,6 +334,10 @@ SECTION, VDD, TEMP = "mos_ff", 1.32, 125
 OUTPUT_STEP_S = 5e-9
 # The keeper-deleted cell loses Z = 1 in about 0.5 us at ff, so its bench run stops after 2 us.
 SHORT_WINDOW_S = 2e-6
+# ub_dor2_1 rides along in these runs, from its schematic until it is extracted. Its stalled token
+# takes 200 ps on A, about three times the least pulse that set Z at ff on the schematic (62 ps),
+# since these runs judge ub_dc2_1 and the bench's own pulse comes from Liberty in signoff.
+DOR2_PULSE_S = 200e-12
 # bench over hand calculation, tight enough to catch a factor of 2
 HAND_AGREEMENT = 1.4
 
@@ -215,15 +352,27 @@ def ngspice(folder, deck):
     return log
 
 
+def dor2_stand_in():
+    """ub_dor2_1's schematic with its devices as the kit's subcircuits, as an extracted netlist has them."""
+    lines = []
+    for line in DOR2_SCHEMATIC.read_text().splitlines():
+        if line.startswith("M"):
+            line = re.sub(r" (m|ng)=\S+", "", "X" + line[1:])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def header(pdk, netlist, title):
     return [f"* {title}", f".lib {pdk}/{MODELS} {SECTION}", f".param vdd={VDD}", f".temp {TEMP}",
             f".include {netlist}"]
 
 
-def bench_text(window=None, stop=None, tran=None):
-    """The bench deck, with its window, its end and its tran line replaced where given."""
+def bench_text(window=None, stop=None, tran=None, pulse=None):
+    """The bench deck, with its window, its end, its tran line and its pulse replaced where given."""
     text = BENCH.read_text()
+    pulse_line = re.search(r"^\.param dor2_pulse = \S+$", text, re.M)[0]
     for old, new in ((".param window = 20m", window and f".param window = {window}"),
+                     (pulse_line, pulse and f".param dor2_pulse = {pulse}"),
                      (".param stop = {window+100u}", stop and f".param stop = {stop}"),
                      ("tran 10p $&stop 0 20u", tran)):
         assert text.count(old) == 1, old
@@ -232,10 +381,13 @@ def bench_text(window=None, stop=None, tran=None):
     return text
 
 
-def run_bench(pdk, folder, netlist, title, window_s=retention.WINDOW_S, **changes):
+def run_bench(pdk, folder, netlist, title, window_s=retention.WINDOW_S, pulse=DOR2_PULSE_S, **changes):
     folder.mkdir()
     start_up(folder, pdk)
-    ngspice(folder, "\n".join(header(pdk, netlist, title) + [bench_text(**changes)]))
+    # the module's folder holds ub_dor2_1's stand-in beside every run folder
+    ngspice(folder, "\n".join(header(pdk, netlist, title)
+                              + [f".include {folder.parent / 'ub_dor2_1_schematic.spice'}",
+                                 bench_text(pulse=pulse, **changes)]))
     vdd, runs = retention.read_runs(folder / retention.RUNS_FILE)
     assert vdd == VDD
     return retention.judge_runs(folder, vdd, runs, window_s)
@@ -249,6 +401,7 @@ def plain(tmp_path_factory):
     folder = tmp_path_factory.mktemp("retention")
     # Extraction output is never committed, so the keeper-deleted copy is written here.
     (folder / "no_keeper.spice").write_text(cases_module().no_keeper())
+    (folder / "ub_dor2_1_schematic.spice").write_text(dor2_stand_in())
     return pdk, folder
 
 
@@ -258,7 +411,7 @@ def keeper_deleted(plain):
     pdk, folder = plain
     results = run_bench(pdk, folder / "no_keeper", folder / "no_keeper.spice", "retention bench, keeper deleted",
                         SHORT_WINDOW_S, window="2u", stop="{window+100n}")
-    return results, retention.least(results)
+    return results, retention.least([result for result in results if result.cell == "ub_dc2_1"])
 
 
 def test_hold_just_past_the_pause(plain, keeper_deleted):
@@ -339,9 +492,18 @@ def test_healthy_cell_holds_the_window(plain, keeper_deleted):
     pdk, folder = plain
     _, worst = keeper_deleted
     results = run_bench(pdk, folder / "healthy", DC2_EXTRACTED, "retention bench, extracted ub_dc2_1")
-    assert {result.state for result in results} == set(STATES)
-    assert all(result.held for result in results)
+    own = [result for result in results if result.cell == "ub_dc2_1"]
+    assert {result.state for result in own} == set(STATES)
+    assert all(result.held for result in own)
     state = next(result for result in results if result.state == worst.state)
     assert state.pause_s == retention.WINDOW_S
     text = retention.report(folder / "healthy")
     assert printed(text, "ub_dc2_1_pause_ms") == 20.0
+
+
+def test_dor2_token_needs_the_pulse(plain):
+    """On ub_dor2_1's schematic at ff a 40 ps pulse on A leaves Z low, and the bench fails the stalled token."""
+    pdk, folder = plain
+    with pytest.raises(retention.BenchError, match="ub_dor2_1 z1_a0_b0_en1 never entered its state"):
+        run_bench(pdk, folder / "short_pulse", folder / "no_keeper.spice", "retention bench, a pulse too short",
+                  SHORT_WINDOW_S, pulse=40e-12, window="2u", stop="{window+100n}")

@@ -17,9 +17,10 @@ SETTLE_S = 5e-9
 MOVED = 0.1
 
 # Each cell and the states in which it leaves a node kept or floating, as benches/retention.sp
-# names them: Z's level, then each input's.
+# names them: Z's level, then each input's. ub_dor2_1's last state is the stalled token.
 CELLS = {
     "ub_dc2_1": ("z1_a1_b0", "z1_a0_b1", "z0_a1_b0", "z0_a0_b1"),
+    "ub_dor2_1": ("z0_a0_b0_en0", "z1_a1_b0_en0", "z0_a0_b0_en1", "z1_a0_b0_en1"),
 }
 
 

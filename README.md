@@ -8,7 +8,8 @@ ubod-handshake is a cell library for IHP SG13G2 with the asynchronous cells that
 | ub_ac2p_1 | Z = A (P + Z) | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing |
 | ub_mutex2_1 | G1 and G2 never both high, first request wins | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing, mutex bench |
 | ub_dc2_1 | Z = A B + Z (A + B), on the noise-tolerant domino stage | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing, retention bench |
-| ub_dor2_1, ub_c2_2, ub_c2r_1, ub_c3_1, ub_ac2m_1, ub_hsctl_1 | see doc/cells | not built yet |
+| ub_dor2_1 | Z' = EN (Z + A + B) + !EN Z (A + B), precharged OR2 for PCHB pipelines | drawn, DRC and LVS clean, LEF, Liberty with min_pulse_width at six corners, Verilog with timing, retention and PCHB ring benches; not yet in the block |
+| ub_c2_2, ub_c2r_1, ub_c3_1, ub_ac2m_1, ub_hsctl_1 | see doc/cells | not built yet |
 
 What is not met or not built yet is listed in signoff/pending, one row each.
 
@@ -43,7 +44,7 @@ Each cell is drawn by the package ubod with klayout.db from one rule table, ubod
 
 `python3 -m ubod.characterise liberty CELL... --corners ... --out build/lib` runs ngspice on the netlists that `signoff extract` writes, with the kit's models for each corner. For each cell and corner one deck holds every timed run, one after another with the sources and the load altered between them, and a second deck holds the leakage states. A pool of one worker a core runs the decks, each ngspice on one thread in its own folder under build/char. Inputs are straight ramps whose 20 to 80 percent part is the slew, delays are taken at 50 percent, and the index is 5 slews (18.6 to 2507 ps) by 5 loads (1 to 300 fF) from the kit's own grid. A missing netlist, an ngspice complaint, a missing or unreadable measure or an output that has not settled stops the run, and no Liberty is written. `python3 -m ubod.characterise verilog` then writes each cell's model with specify delays from the typical Liberty.
 
-The benches in benches/ are ngspice decks that signoff runs on the extracted netlists at every corner. The kit bench compares ub_c2_1 and ub_ac2p_1 with the kit-cell loops they replace, which tests/cases/kit/ builds from kit cells. The mutex bench runs ub_mutex2_1's arrivals, handovers and a search for its balance point, and gives the grant overlap and the resolution time constant. The retention bench holds ub_dc2_1 in each state that leaves N_DYN kept, for up to 20 ms, and gives the shortest pause before Z moves by 10 percent of VDD.
+The benches in benches/ are ngspice decks that signoff runs on the extracted netlists at every corner. The kit bench compares ub_c2_1 and ub_ac2p_1 with the kit-cell loops they replace, which tests/cases/kit/ builds from kit cells. The mutex bench runs ub_mutex2_1's arrivals, handovers and a search for its balance point, and gives the grant overlap and the resolution time constant. The retention bench holds ub_dc2_1 and ub_dor2_1 in each state that leaves a node kept, for up to 20 ms, and gives the shortest pause before Z moves by 10 percent of VDD. The PCHB ring bench runs three dual-rail stages of ub_dor2_1 with one token and counts its handshake cycles.
 
 | Path | Holds |
 |---|---|

@@ -104,7 +104,7 @@ benches/retention.sp is the sign-off bench behind the row retention_ub_dc2_1, an
 | z0_a1_b0 | A rise | Z low, A high, B low |
 | z0_a0_b1 | B rise | Z low, A low, B high |
 
-ubod.benches.retention reads the waveforms. A state's pause runs from its last input edge until Z has moved by 10 percent of VDD from its level 5 ns after that edge, and a state that holds through the window counts as 20 ms. The figure ub_dc2_1_pause_ms is the least pause over the states, and the script names the state that set it. The script fails without a figure when the output is missing, empty or garbled, when a state is not listed or has no waveform, and when a copy did not reach its state or the run ended before the window closed. The cell table in the script takes ub_dor2_1's states once that cell is drawn.
+ubod.benches.retention reads the waveforms. A state's pause runs from its last input edge until Z has moved by 10 percent of VDD from its level 5 ns after that edge, and a state that holds through the window counts as 20 ms. The figure ub_dc2_1_pause_ms is the least pause over the states, and the script names the state that set it. The script fails without a figure when the output is missing, empty or garbled, when a state is not listed or has no waveform, and when a copy did not reach its state or the run ended before the window closed. The same deck holds ub_dor2_1's four states, which doc/cells/ub_dor2_1.md describes.
 
 Each row below comes from `signoff sim signoff/ubod.toml retention --corner CORNER --out build/signoff/sim_retention_ff` (and _tt, _ss). The CPU time is that of the whole command, signoff's extraction included.
 
