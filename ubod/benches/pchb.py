@@ -1,10 +1,11 @@
 """PCHB ring bench: handshake cycles of a ring of ub_dor2_1 stages, counted on one stage's output rail pair."""
 import argparse
-import math
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from .waves import BenchError, parse_number, read_waves, text_lines
 
 RING_FILE = "pchb_ring.txt"
 KEYS = ("vdd", "release", "stop", "waves")
@@ -23,10 +24,6 @@ HALF = 0.5
 
 # The ring has stalled unless the counted stage completes a cycle in the window's last quarter.
 LAST_PART = 0.25
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -61,30 +58,11 @@ class Count:
 
 # What the deck wrote
 
-def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{what} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{what} {text!r} is not finite")
-    return value
-
-
-def _lines(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    if not any(line.strip() for line in lines):
-        raise BenchError(f"{path} is empty")
-    return lines
-
 
 def read_ring(path):
     """VDD, the reset's release, the run's end and the waveform file, each given once."""
     found = {}
-    for number, line in enumerate(_lines(path), start=1):
+    for number, line in enumerate(text_lines(path), start=1):
         if not line.strip():
             continue
         fields = line.split()
@@ -97,9 +75,9 @@ def read_ring(path):
     if missing:
         raise BenchError(f"{path} gives no {', '.join(missing)}")
 
-    vdd = _number(found["vdd"], "vdd")
-    release = _number(found["release"], "release")
-    stop = _number(found["stop"], "stop")
+    vdd = parse_number(found["vdd"], "vdd")
+    release = parse_number(found["release"], "release")
+    stop = parse_number(found["stop"], "stop")
     if vdd <= 0:
         raise BenchError(f"vdd {vdd} is not positive")
     if not 0 <= release < stop:
@@ -111,28 +89,6 @@ def read_ring(path):
 
 def column(stage, rail):
     return f"v({stage}_{rail})"
-
-
-def read_waves(path, names):
-    """Time and the named columns of a wrdata file with one time column and vector names."""
-    lines = [line.split() for line in _lines(path) if line.strip()]
-    header = [name.lower() for name in lines[0]]
-    if header[:1] != ["time"]:
-        raise BenchError(f"{path} starts with {' '.join(lines[0][:3])!r}, not a time column")
-    missing = [name for name in names if name.lower() not in header]
-    if missing:
-        raise BenchError(f"{path} has no column {', '.join(missing)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise BenchError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
-        rows.append([_number(text, f"{path} line {number}:") for text in fields])
-    if len(rows) < 2:
-        raise BenchError(f"{path} holds fewer than two samples")
-    times = [row[0] for row in rows]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise BenchError(f"{path}: time does not run forward")
-    return times, {name: [row[header.index(name.lower())] for row in rows] for name in names}
 
 
 # Edges and cycles

@@ -1,11 +1,12 @@
 """Retention bench: how long each kept or floating state of a cell holds Z while the handshake pauses."""
 import argparse
-import math
 import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from .waves import BenchError, parse_number, read_waves, text_lines
 
 RUNS_FILE = "retention_runs.txt"
 HEADER = "cell state file"
@@ -22,10 +23,6 @@ CELLS = {
     "ub_dc2_1": ("z1_a1_b0", "z1_a0_b1", "z0_a1_b0", "z0_a0_b1"),
     "ub_dor2_1": ("z0_a0_b0_en0", "z1_a1_b0_en0", "z0_a0_b0_en1", "z1_a0_b0_en1"),
 }
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -70,33 +67,14 @@ def describe(state):
 
 # What the deck wrote
 
-def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{what} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{what} {text!r} is not finite")
-    return value
-
-
-def _lines(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    if not any(line.strip() for line in lines):
-        raise BenchError(f"{path} is empty")
-    return lines
-
 
 def read_runs(path, cells=CELLS):
     """VDD and the listed runs, one for every state of every cell in CELLS."""
-    lines = _lines(path)
+    lines = text_lines(path)
     fields = lines[0].split()
     if len(fields) != 2 or fields[0] != "vdd":
         raise BenchError(f"{path} starts with {lines[0]!r}, not 'vdd VALUE'")
-    vdd = _number(fields[1], "vdd")
+    vdd = parse_number(fields[1], "vdd")
     if vdd <= 0:
         raise BenchError(f"vdd {vdd} is not positive")
     if len(lines) < 2 or lines[1].split() != HEADER.split():
@@ -129,28 +107,6 @@ def read_runs(path, cells=CELLS):
 def columns(run):
     """Waveform columns of the run's inputs and Z, by pin."""
     return {pin: f"v({pin}_{run.cell}_{run.state})" for pin in levels(run.state)}
-
-
-def read_waves(path, names):
-    """Time and the named columns of a wrdata file with one time column and vector names."""
-    lines = [line.split() for line in _lines(path) if line.strip()]
-    header = [name.lower() for name in lines[0]]
-    if header[:1] != ["time"]:
-        raise BenchError(f"{path} starts with {' '.join(lines[0][:3])!r}, not a time column")
-    missing = [name for name in names if name.lower() not in header]
-    if missing:
-        raise BenchError(f"{path} has no column {', '.join(missing)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise BenchError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
-        rows.append([_number(text, f"{path} line {number}:") for text in fields])
-    if len(rows) < 2:
-        raise BenchError(f"{path} holds fewer than two samples")
-    times = [row[0] for row in rows]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise BenchError(f"{path}: time does not run forward")
-    return times, {name: [row[header.index(name.lower())] for row in rows] for name in names}
 
 
 # Pauses

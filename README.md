@@ -34,7 +34,7 @@ make test   # unit tests and the FIFO in Icarus
 
 ## Sign-off
 
-`signoff run signoff/ubod.toml` signs off the library at the three CI corners (tt_1p20V_27C, ss_1p08V_125C, ff_1p32V_125C), and `make corners` runs signoff/ubod_corners.toml at the cold ones. The latest run at the cold corners was `signoff run signoff/ubod_corners.toml --only logic,liberty,arcs,rebuilt,spec` on the cold Liberty that the characteriser wrote, which left out the layout checks since they do not depend on the corner. Every item it ran was passed or open, with no failure off the pending list. ub_c2_1, ub_ac2p_1, ub_mutex2_1 and ub_dc2_1 passed every logic, Liberty and arcs item, mutex_overlap and retention_ub_dc2_1 passed, and the kit bench's delay ratio for ub_c2_1 missed as it does at the CI corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on signoff/pending. The limits come from the specification in signoff/ubod.limits.toml and signoff/ubod_corners.limits.toml, which are locked copies.
+`signoff run signoff/ubod.toml` signs off the library at the three CI corners (tt_1p20V_27C, ss_1p08V_125C, ff_1p32V_125C), and `make corners` runs signoff/ubod_corners.toml at the cold ones. The latest run at the cold corners was `signoff run signoff/ubod_corners.toml --only logic,liberty,arcs,rebuilt,spec` on the cold Liberty that the characteriser wrote, which left out the layout checks since they do not depend on the corner. Every item it ran was passed or open, with no failure off the pending list. ub_c2_1, ub_ac2p_1, ub_mutex2_1, ub_dc2_1 and ub_dor2_1 passed every logic, Liberty and arcs item, ub_dor2_1's min_pulse_width among them. mutex_overlap, both retention rows and pchb_cycles passed, the last with 13 cycles at ss_1p08V_m40C, and the kit bench's delay ratio for ub_c2_1 missed as it does at the CI corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on signoff/pending. The limits come from the specification in signoff/ubod.limits.toml and signoff/ubod_corners.limits.toml, which are locked copies.
 
 ## Layout generator
 
