@@ -34,7 +34,7 @@ First review
      - ub_dor2_1 in a PCHB pipeline holds Z through precharge, while the enable waits for Z to go neutral, so the first token deadlocks.
      - high
      - Z falls in precharge once A and B are both low, Z' = EN (Z + A + B) + !EN Z (A + B).
-     - The PCHB ring bench (benches/pchb.sp), three stages of two ub_dor2_1 each with one token, completed 26, 17 and 38 cycles at tt, ss and ff on the extracted cells, and the pchb_cycles row passes.
+     - The PCHB ring bench (benches/pchb.sp), three stages of two ub_dor2_1 each with one token, completed 26, 17 and 38 cycles at tt, ss and ff on the extracted cells, and the pchb_cycles row passes. ub_dor2_1 also runs as the fourth stage of the block's self-timed ring, where it gives its token back in precharge once A has fallen. make icarus counted 5,602 ring cycles, and signoff's routed check finds the cell in the routed block (uses/ub_dor2_1).
    * - L1b
      - ub_dor2_1 with EN rising while A is still high. Z dips to 0.87 V at ss 1.08 V 125 C.
      - medium
@@ -114,7 +114,7 @@ A case holds when the simulation shows the failure it describes against the plan
      - does not hold
      - low
      - A and B may fall while EN = 1 with Z holding, and the cell is judged without precharge = "!EN". The state is named in the retention and noise benches and in Liberty's leakage states. N_DYN gets a full keeper pair in evaluation and Liberty a min_pulse_width on A and B (see the review of the changes, row 2). doc/cells/ub_dor2_1.md holds these rules.
-     - The retention bench holds the stalled token, entered after the shortest pulse that Liberty allows at every corner, for the whole 20 ms window at the three CI corners, and ub_dor2_1's Liberty carries the min_pulse_width, which signoff's arcs check simulates.
+     - The retention bench holds the stalled token, entered after the shortest pulse that Liberty allows at every corner, for the whole 20 ms window at the three CI corners, and ub_dor2_1's Liberty carries the min_pulse_width, which signoff's arcs check simulates. The noise bench glitches A, B and EN in the same state and passes at the three CI corners (README, noise table).
 
 Review of the changes
 ---------------------
@@ -139,7 +139,7 @@ The rules that the second review's cases led to (doc/cells/ub_hsctl_1.md, ub_mut
      - ub_dor2_1 with inputs allowed to fall in evaluation has no minimum pulse. At ss with 30 fF a 60 ps pulse on A left Z near 0.89 V for 50 ns before it fell to 0.
      - medium
      - A full keeper pair on N_DYN during evaluation is a rule, Liberty carries a min_pulse_width on A and B while EN = 1, and the stalled state is entered after the shortest legal pulse.
-     - Liberty carries min_pulse_width on A and B when EN = 1, from our own pulse search, and signoff's arcs check passes it at the three CI corners. The retention bench holds the stalled state. The noise bench is not built yet.
+     - Liberty carries min_pulse_width on A and B when EN = 1, from our own pulse search, and signoff's arcs check passes it at the three CI corners. The retention bench holds the stalled state. The noise bench glitches A, B and EN in the stalled state, and at the three CI corners the least height it survives is 1.062 V, with EN falling at ff_1p32V_125C.
    * - 3
      - The note gave the wrong reason for leaving off precharge = "!EN". The key drops only evaluation moves that return an output to its precharged level, and this statetable has none, so it adds no move.
      - low

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 # each planted fault with the part of the FAIL line that names its catch
-FAULTS = {"fifo_bits_swapped": " sent ", "fifo_item_dropped": " sent ", "ring_start_dropped": "the ring is 000",
+FAULTS = {"fifo_bits_swapped": " sent ", "fifo_item_dropped": " sent ", "ring_start_dropped": "the ring is 0000",
           "merge_grant_ignored": " sent "}
 
 

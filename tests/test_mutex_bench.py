@@ -1,16 +1,14 @@
 """The mutex bench's post-processing on written waveform cases, and its figures against plain ngspice decks."""
 import math
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from ubod.benches import mutex
 
-from plain_ngspice import MODELS, kit_root, start_up
+from plain_ngspice import MODELS, kit_root, ngspice, start_up
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/mutex"
@@ -356,16 +354,6 @@ def cell_netlist(folder):
     path = folder / "ub_mutex2_1.sp"
     path.write_text("\n".join("X" + line[1:] if line[:1] in "Mm" else line for line in lines) + "\n")
     return path
-
-
-def ngspice(folder, deck):
-    (folder / "plain.sp").write_text(deck)
-    environment = dict(os.environ, ROOT=str(ROOT), OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, env=environment,
-                         capture_output=True, text=True, timeout=600)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0 and not re.search(r"error|too small", log, re.I), log[-3000:]
-    return log
 
 
 def header(pdk, netlist):

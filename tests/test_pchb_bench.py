@@ -1,5 +1,4 @@
 """The pchb bench's reader on written cases, and the ring, its reset and ub_dor2_1's MEN in plain ngspice."""
-import os
 import re
 import shutil
 import subprocess
@@ -10,7 +9,7 @@ import pytest
 from ubod.benches import pchb
 from ubod.characterise import liberty
 
-from plain_ngspice import MODELS, kit_root, start_up
+from plain_ngspice import CORNERS, MODELS, header, kit_root, ngspice, start_up
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/pchb"
@@ -162,9 +161,6 @@ def test_no_folder_fails(monkeypatch, capsys):
 
 # Plain ngspice: ub_dor2_1 from its schematic, our C-elements extracted, the kit's schematic netlists
 
-CORNERS = {"tt_1p20V_27C": ("mos_tt", 1.2, 27), "ss_1p08V_125C": ("mos_ss", 1.08, 125),
-           "ff_1p32V_125C": ("mos_ff", 1.32, 125)}
-
 # The plain ring run stops 30 ns after the release, about 7 cycles at tt.
 SHORT_WINDOW = "30n"
 
@@ -178,22 +174,6 @@ def schematic_spice(cdl_text):
     for line in cdl_text.splitlines():
         lines.append("X" + line[1:] if line[:1] in "Mm" else line)
     return "\n".join(lines) + "\n"
-
-
-def ngspice(folder, deck):
-    (folder / "plain.sp").write_text(deck)
-    environment = dict(os.environ, ROOT=str(ROOT), OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, env=environment,
-                         capture_output=True, text=True, timeout=600)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0 and not re.search(r"error|too small", log, re.I), log[-3000:]
-    return log
-
-
-def header(pdk, corner, title, netlists):
-    section, vdd, temperature = CORNERS[corner]
-    return [f"* {title}", f".lib {pdk}/{MODELS} {section}", f".param vdd={vdd}", f".temp {temperature}",
-            *(f".include {netlist}" for netlist in netlists)]
 
 
 def bench_text(window=None, control=None):

@@ -1,10 +1,8 @@
 """The retention bench's reader on written cases, and the bench in plain ngspice on ub_dc2_1 with and without its keeper."""
 import importlib.util
 import math
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,7 +10,7 @@ import pytest
 from ubod.benches import retention
 from ubod.characterise import liberty
 
-from plain_ngspice import MODELS, kit_root, start_up
+from plain_ngspice import MODELS, kit_root, ngspice, start_up
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/retention"
@@ -340,16 +338,6 @@ SHORT_WINDOW_S = 2e-6
 DOR2_PULSE_S = 200e-12
 # bench over hand calculation, tight enough to catch a factor of 2
 HAND_AGREEMENT = 1.4
-
-
-def ngspice(folder, deck):
-    (folder / "plain.sp").write_text(deck)
-    environment = dict(os.environ, ROOT=str(ROOT), OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, env=environment,
-                         capture_output=True, text=True, timeout=600)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0 and not re.search(r"error|too small", log, re.I), log[-3000:]
-    return log
 
 
 def dor2_stand_in():

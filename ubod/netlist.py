@@ -49,9 +49,15 @@ def microns(text):
 def read(path, name=None):
     """The subcircuit NAME (or the only one) of a CDL file."""
     try:
-        lines = Path(path).read_text().splitlines()
+        text = Path(path).read_text()
     except OSError as error:
         raise NetlistError(f"cannot read schematic {path}: {error}") from None
+    return parse(text, path, name)
+
+
+def parse(text, path, name=None):
+    """The subcircuit NAME (or the only one) of CDL TEXT; PATH names it in messages."""
+    lines = text.splitlines()
     found = {}
     current = None
     for number, line in enumerate(lines, 1):

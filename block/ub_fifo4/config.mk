@@ -9,7 +9,7 @@ export VERILOG_FILES = $(BLOCK_DIR)/ub_fifo4.v
 export SDC_FILE = $(BLOCK_DIR)/ub_fifo4.sdc
 
 # our cells
-UBOD_CELLS = ub_c2_1 ub_ac2p_1 ub_mutex2_1 ub_dc2_1
+UBOD_CELLS = ub_c2_1 ub_ac2p_1 ub_mutex2_1 ub_dc2_1 ub_dor2_1
 export ADDITIONAL_LEFS = $(foreach cell,$(UBOD_CELLS),$(LIBRARY_ROOT)/cells/$(cell)/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(UBOD_CELLS),$(LIBRARY_ROOT)/build/gds/$(cell).gds)
 

@@ -38,8 +38,9 @@ module tb_ub_fifo4;
 
   assign grants = {dut.grant_1, dut.grant_2};
 
-  // the self-timed ring starts from 1, 0, 0 and keeps two neighbours that differ
-  localparam RING_START = 3'b001;
+  // the self-timed ring starts from 1, 0, 0, 0 and keeps two neighbours that differ
+  localparam RING_STAGES = 4;
+  localparam RING_START = 4'b0001;
   localparam RING_TOKENS = 2;
   localparam RING_CYCLES = 1000;
 
@@ -307,11 +308,11 @@ module tb_ub_fifo4;
     granted(2);
 
   // ring: no X, a steady token count, and its cycles counted on RING
-  function automatic integer tokens(input [2:0] stages);
+  function automatic integer tokens(input [RING_STAGES-1:0] stages);
     integer stage;
     tokens = 0;
-    for (stage = 0; stage < 3; stage = stage + 1)
-      if (stages[stage] !== stages[(stage + 2) % 3])
+    for (stage = 0; stage < RING_STAGES; stage = stage + 1)
+      if (stages[stage] !== stages[(stage + RING_STAGES - 1) % RING_STAGES])
         tokens = tokens + 1;
   endfunction
 

@@ -17,7 +17,7 @@ set_max_capacitance 0.1 [current_design]
 
 # Each stage's acknowledge runs back into the previous stage's C-element, the merge's two
 # acknowledges gate each other's grant and return through stage 0, and the ring closes on
-# itself: 14 loops through our cells' arcs, which we leave to STA. For the FIFO it cuts the
+# itself, all through our cells' arcs, and we leave these loops to STA. For the FIFO it cuts the
 # B to Z arcs of controllers 0 to 2, which keeps every path from RIN1, RIN2 and AOUT to ROUT
 # timed. In the merge it cuts acknowledge_second's B to Z arcs and admit_second's A to Y arc,
 # so stage 0's path into AIN2 is not timed. A set_disable_timing on the acknowledge inverters

@@ -14,10 +14,11 @@
 // controller starts at 0 and every bank open, whatever the cells powered up in. The mutex has
 // no reset, and its grants fall once both producers hold their requests low during reset.
 //
-// Beside the FIFO a three-stage self-timed ring runs freely after reset and shows its speed on
-// RING. Its stages are ub_ac2p_1, ub_c2_1 and ub_dc2_1. During reset the first stage's inputs
-// are forced high and the others' held low, so the ring always starts from 1, 0, 0 with the same
-// token count.
+// Beside the FIFO a four-stage self-timed ring runs freely after reset and shows its speed on
+// RING. Its stages are ub_ac2p_1, ub_c2_1, ub_dc2_1 and ub_dor2_1. During reset the first stage's
+// inputs are forced high and the others' held low, so the ring always starts from 1, 0, 0, 0 with
+// the same token count. ub_dor2_1 is a one-rail PCHB stage: its predecessor drives A, the
+// inverted successor drives EN, and B sits at 0, which makes Z = C(A, EN).
 module ub_fifo4 (
   input  wire       RESET_B,
   input  wire       RIN1,
@@ -88,10 +89,11 @@ module ub_fifo4 (
   endgenerate
 
   // self-timed ring: stage k takes the request of stage k - 1 and the inverted output of stage k + 1
-  wire [2:0] ring;
-  wire [2:0] ring_inverted;
+  wire [3:0] ring;
+  wire [3:0] ring_inverted;
   wire resetting;
   wire first_plus, first_enable, second_request, second_enable, third_request, third_enable;
+  wire fourth_request, fourth_enable, fourth_unused;
 
   assign RING = ring[0];
 
@@ -99,9 +101,10 @@ module ub_fifo4 (
   sg13g2_inv_1 ring_invert_0 (.Y(ring_inverted[0]), .A(ring[0]));
   sg13g2_inv_1 ring_invert_1 (.Y(ring_inverted[1]), .A(ring[1]));
   sg13g2_inv_1 ring_invert_2 (.Y(ring_inverted[2]), .A(ring[2]));
+  sg13g2_inv_1 ring_invert_3 (.Y(ring_inverted[3]), .A(ring[3]));
 
   // The plus input P takes the request and A the acknowledge, since A alone clears Z.
-  sg13g2_or2_1 force_plus (.X(first_plus), .A(resetting), .B(ring[2]));
+  sg13g2_or2_1 force_plus (.X(first_plus), .A(resetting), .B(ring[3]));
   sg13g2_or2_1 force_enable (.X(first_enable), .A(resetting), .B(ring_inverted[1]));
   ub_ac2p_1 ring_stage_0 (.A(first_enable), .P(first_plus), .Z(ring[0]));
 
@@ -110,6 +113,13 @@ module ub_fifo4 (
   ub_c2_1 ring_stage_1 (.A(second_request), .B(second_enable), .Z(ring[1]));
 
   sg13g2_and2_1 hold_request_2 (.X(third_request), .A(RESET_B), .B(ring[1]));
-  sg13g2_and2_1 hold_enable_2 (.X(third_enable), .A(RESET_B), .B(ring_inverted[0]));
+  sg13g2_and2_1 hold_enable_2 (.X(third_enable), .A(RESET_B), .B(ring_inverted[3]));
   ub_dc2_1 ring_stage_2 (.A(third_request), .B(third_enable), .Z(ring[2]));
+
+  // Holding EN low in reset precharges the stage, and the clear path takes Z to 0 with A low.
+  // A stays high until Z has risen, since stage 2 waits for ring[3], so every pulse on A is legal.
+  sg13g2_and2_1 hold_request_3 (.X(fourth_request), .A(RESET_B), .B(ring[2]));
+  sg13g2_and2_1 hold_enable_3 (.X(fourth_enable), .A(RESET_B), .B(ring_inverted[0]));
+  sg13g2_tielo rail_unused (.L_LO(fourth_unused));
+  ub_dor2_1 ring_stage_3 (.A(fourth_request), .B(fourth_unused), .EN(fourth_enable), .Z(ring[3]));
 endmodule

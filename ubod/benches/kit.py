@@ -1,13 +1,12 @@
 """Kit bench: our cells against their kit-cell loops in delay, energy and area."""
-import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from ubod.rules import RuleError, kit_file
+from .waves import post_script
 
 ROOT = Path(__file__).resolve().parents[2]
 ARCS_FILE = "kit_arcs.txt"
@@ -261,19 +260,7 @@ def report(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", help="run folder of the kit deck (default: $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise BenchError("no run folder given and SIGNOFF_DIR is not set")
-        text = report(folder)
-    except BenchError as error:
-        print(f"kit: {error}", file=sys.stderr)
-        return 1
-    print(text, end="")
-    return 0
+    return post_script(argv, "kit", report, errors=(BenchError,))
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
 """Mutex bench: grant overlap, resolution time constant and decision offset of ub_mutex2_1."""
-import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
+from .waves import post_script
 
 RUNS_FILE = "mutex_runs.txt"
 HEADER = "kind case pair lead_s file"
@@ -519,19 +518,7 @@ def report(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", help="run folder of the mutex deck (default: $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise BenchError("no run folder given and SIGNOFF_DIR is not set")
-        text = report(folder)
-    except BenchError as error:
-        print(f"mutex: {error}", file=sys.stderr)
-        return 1
-    print(text, end="")
-    return 0
+    return post_script(argv, "mutex", report, errors=(BenchError,))
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
 """PCHB ring bench: handshake cycles of a ring of ub_dor2_1 stages, counted on one stage's output rail pair."""
-import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .waves import BenchError, parse_number, read_waves, text_lines
+from .waves import BenchError, parse_number, post_script, read_waves, text_lines
 
 RING_FILE = "pchb_ring.txt"
 KEYS = ("vdd", "release", "stop", "waves")
@@ -189,19 +187,7 @@ def report(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", help="run folder of the pchb deck (default: $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise BenchError("no run folder given and SIGNOFF_DIR is not set")
-        text = report(folder)
-    except BenchError as error:
-        print(f"pchb: {error}", file=sys.stderr)
-        return 1
-    print(text, end="")
-    return 0
+    return post_script(argv, "pchb", report)
 
 
 if __name__ == "__main__":

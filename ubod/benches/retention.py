@@ -1,12 +1,10 @@
 """Retention bench: how long each kept or floating state of a cell holds Z while the handshake pauses."""
-import argparse
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .waves import BenchError, parse_number, read_waves, text_lines
+from .waves import BenchError, parse_number, post_script, read_waves, text_lines
 
 RUNS_FILE = "retention_runs.txt"
 HEADER = "cell state file"
@@ -246,19 +244,7 @@ def report(folder, cells=CELLS, window_s=WINDOW_S):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", help="run folder of the retention deck (default: $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise BenchError("no run folder given and SIGNOFF_DIR is not set")
-        text = report(folder)
-    except BenchError as error:
-        print(f"retention: {error}", file=sys.stderr)
-        return 1
-    print(text, end="")
-    return 0
+    return post_script(argv, "retention", report)
 
 
 if __name__ == "__main__":

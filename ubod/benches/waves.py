@@ -1,5 +1,8 @@
 """Reading what a bench deck wrote: text files, numbers and wrdata waveforms, each failing loudly."""
+import argparse
 import math
+import os
+import sys
 from pathlib import Path
 
 
@@ -47,3 +50,28 @@ def read_waves(path, names):
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise BenchError(f"{path}: time does not run forward")
     return times, {name: [row[header.index(name.lower())] for row in rows] for name in names}
+
+
+def post_script(argv, bench, report, write_deck=None, errors=(BenchError,)):
+    """A bench's post script: report(folder) on the run folder, 1 and a line on stderr where it fails.
+
+    With write_deck, --deck FILE writes the bench's deck instead.
+    """
+    parser = argparse.ArgumentParser(description=f"the {bench} bench's reader")
+    parser.add_argument("folder", nargs="?", help=f"run folder of the {bench} deck (default: $SIGNOFF_DIR)")
+    if write_deck:
+        parser.add_argument("--deck", help="write the deck to this file instead")
+    arguments = parser.parse_args(argv)
+    try:
+        if write_deck and arguments.deck:
+            write_deck(arguments.deck)
+            return 0
+        folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise BenchError("no run folder given and SIGNOFF_DIR is not set")
+        text = report(folder)
+    except (BenchError, *errors) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    print(text, end="")
+    return 0

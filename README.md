@@ -4,11 +4,11 @@ ubod-handshake is a cell library for IHP SG13G2 with the asynchronous cells that
 
 | Cell | Function | State |
 |---|---|---|
-| ub_c2_1 | Z = A B + Z (A + B) | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing |
-| ub_ac2p_1 | Z = A (P + Z) | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing |
-| ub_mutex2_1 | G1 and G2 never both high, first request wins | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing, mutex bench |
-| ub_dc2_1 | Z = A B + Z (A + B), on the noise-tolerant domino stage | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing, retention bench |
-| ub_dor2_1 | Z' = EN (Z + A + B) + !EN Z (A + B), precharged OR2 for PCHB pipelines | drawn, DRC and LVS clean, LEF, Liberty with min_pulse_width at six corners, Verilog with timing, retention and PCHB ring benches; not yet in the block |
+| ub_c2_1 | Z = A B + Z (A + B) | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing, kit and noise benches |
+| ub_ac2p_1 | Z = A (P + Z) | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing, kit and noise benches |
+| ub_mutex2_1 | G1 and G2 never both high, first request wins | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing, mutex and noise benches |
+| ub_dc2_1 | Z = A B + Z (A + B), on the noise-tolerant domino stage | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing, retention and noise benches |
+| ub_dor2_1 | Z' = EN (Z + A + B) + !EN Z (A + B), precharged OR2 for PCHB pipelines | drawn, DRC and LVS clean, LEF, Liberty with min_pulse_width at six corners, Verilog with timing, retention, PCHB ring, noise and domino benches |
 | ub_c2_2, ub_c2r_1, ub_c3_1, ub_ac2m_1, ub_hsctl_1 | see doc/cells | not built yet |
 
 What is not met or not built yet is listed in signoff/pending, one row each.
@@ -44,7 +44,33 @@ Each cell is drawn by the package ubod with klayout.db from one rule table, ubod
 
 `python3 -m ubod.characterise liberty CELL... --corners ... --out build/lib` runs ngspice on the netlists that `signoff extract` writes, with the kit's models for each corner. For each cell and corner one deck holds every timed run, one after another with the sources and the load altered between them, and a second deck holds the leakage states. A pool of one worker a core runs the decks, each ngspice on one thread in its own folder under build/char. Inputs are straight ramps whose 20 to 80 percent part is the slew, delays are taken at 50 percent, and the index is 5 slews (18.6 to 2507 ps) by 5 loads (1 to 300 fF) from the kit's own grid. A missing netlist, an ngspice complaint, a missing or unreadable measure or an output that has not settled stops the run, and no Liberty is written. `python3 -m ubod.characterise verilog` then writes each cell's model with specify delays from the typical Liberty.
 
-The benches in benches/ are ngspice decks that signoff runs on the extracted netlists at every corner. The kit bench compares ub_c2_1 and ub_ac2p_1 with the kit-cell loops they replace, which tests/cases/kit/ builds from kit cells. The mutex bench runs ub_mutex2_1's arrivals, handovers and a search for its balance point, and gives the grant overlap and the resolution time constant. The retention bench holds ub_dc2_1 and ub_dor2_1 in each state that leaves a node kept, for up to 20 ms, and gives the shortest pause before Z moves by 10 percent of VDD. The PCHB ring bench runs three dual-rail stages of ub_dor2_1 with one token and counts its handshake cycles.
+The benches in benches/ are ngspice decks that signoff runs on the extracted netlists at every corner. The kit bench compares ub_c2_1 and ub_ac2p_1 with the kit-cell loops they replace, which tests/cases/kit/ builds from kit cells. The mutex bench runs ub_mutex2_1's arrivals, handovers and a search for its balance point, and gives the grant overlap and the resolution time constant. The retention bench holds ub_dc2_1 and ub_dor2_1 in each state that leaves a node kept, for up to 20 ms, and gives the shortest pause before Z moves by 10 percent of VDD. The PCHB ring bench runs three dual-rail stages of ub_dor2_1 with one token and counts its handshake cycles. The noise and domino benches are described below.
+
+The noise bench holds every built cell, and the two kit-cell loops for comparison, in every state that single input moves reach, and glitches each input in turn away from its level with a triangle of 300 ps base. Every output carries 1 fF, the lightest Liberty load, where a cell follows a glitch most readily. The glitch's height is found by bisection to VDD/256 in nine runs, with all 102 cases in one netlist and each on its own bracket, and a height passes when every output stays within 10 percent of VDD of its rail until 5 ns after the glitch. The reader judges each run again from the waveforms and replays the bisection. It fails when the deck ran another height than the replay gives, when a case never reached its state, or when a glitch fell short of its height, and it prints the worst case of each cell with its state and input. The domino bench runs the paper's three plain OR2 stages next to ub_dor2_1 with the same search, and doc/studies/domino_variants.md gives its results. Both decks are written by their modules in ubod/benches (`python3 -m ubod.benches.noise --deck benches/noise.sp`), and a test holds each committed deck to its generator.
+
+| Cell | tt_1p20V_27C | ss_1p08V_125C | ff_1p32V_125C | Worst case at ff_1p32V_125C |
+|---|---|---|---|---|
+| ub_c2_1 | 0.956 V | 1.029 V | 0.866 V | Z = 1, A = 1, B = 0, A falling |
+| ub_ac2p_1 | 0.891 V | 0.916 V | 0.835 V | Z = 1, A = P = 1, A falling |
+| ub_mutex2_1 | at least 1.200 V | at least 1.080 V | 1.119 V | G1 = 1, R1 = 1, R2 = 0, R1 falling |
+| ub_dc2_1 | 1.097 V | at least 1.080 V | 0.938 V | Z = 1, A = 1, B = 0, A falling |
+| ub_dor2_1 | 1.031 V | at least 1.080 V | 0.892 V | Z = 0 in precharge, A = B = 1, EN rising |
+| kit loop for ub_c2_1 | 0.956 V | 1.034 V | 0.908 V | Z = 0, A = 1, B = 0, B rising |
+| kit loop for ub_ac2p_1 | 0.863 V | 0.873 V | 0.830 V | Z = 1, A = 1, P = 0, A falling |
+
+The table comes from `signoff sim signoff/ubod.toml noise --corner CORNER` on the extracted cells of this commit. Every cell survives more than 0.83 V, far above the specification's 0.30 V. Even at full height a triangle of 300 ps base stays above mid-rail for only 150 ps, which is about one cell delay at 1 fF. "At least" marks a cell that survived a glitch of the full supply in every case. ub_c2_1 survives 42 mV less than its kit-cell loop at ff_1p32V_125C, 4 mV less at ss_1p08V_125C and the same at tt_1p20V_27C. tests/test_noise_bench.py reruns one height as a plain deck on a 5 ps step, ub_c2_1 at tt with B glitched while A is high, and sees it pass at the reported height and fail one step above.
+
+At the cold corners `signoff sim signoff/ubod_corners.toml noise --corner CORNER`, the noise rows of `make corners`, gave the figures below on the same cells. Every row passed. At ss_1p08V_m40C ub_c2_1 is held to 1.055 V by its own output: under a full glitch on A with B high, Z undershoots to -0.122 V, past the 10 percent band, while the kit-cell loop survives the full supply.
+
+| Cell | tt_1p20V_m40C | ss_1p08V_m40C | ff_1p32V_m40C |
+|---|---|---|---|
+| ub_c2_1 | 0.980 V | 1.055 V | 0.908 V |
+| ub_ac2p_1 | 0.905 V | 0.953 V | 0.866 V |
+| ub_mutex2_1 | at least 1.200 V | at least 1.080 V | 1.134 V |
+| ub_dc2_1 | 1.139 V | at least 1.080 V | 1.047 V |
+| ub_dor2_1 | 1.073 V | at least 1.080 V | 0.975 V |
+| kit loop for ub_c2_1 | 0.984 V | at least 1.080 V | 0.923 V |
+| kit loop for ub_ac2p_1 | 0.872 V | 0.932 V | 0.851 V |
 
 | Path | Holds |
 |---|---|
@@ -58,7 +84,7 @@ The benches in benches/ are ngspice decks that signoff runs on the extracted net
 | signoff/ | the two signoff configurations, the locked limits, pending |
 | tests/ | unit tests, with cases/ for inputs written here |
 | studies/ | short simulations of the plan's open questions |
-| doc/ | cell notes and the design review |
+| doc/ | cell notes, study write-ups and the design review |
 
 ## CI time
 

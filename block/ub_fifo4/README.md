@@ -1,6 +1,6 @@
 # ub_fifo4
 
-The plan's block is a four-stage micropipeline FIFO with 8-bit banks of sg13g2_dlhq_1 and an arbitrated merge of two producers through ub_mutex2_1. Until ub_hsctl_1 exists, the FIFO is built in its interim form from ub_c2_1 and kit gates. The merge is in place, through the drawn ub_mutex2_1. Beside the FIFO runs the self-timed ring, which holds one stage of each cell the block does not use elsewhere, so far ub_ac2p_1 and ub_dc2_1.
+The plan's block is a four-stage micropipeline FIFO with 8-bit banks of sg13g2_dlhq_1 and an arbitrated merge of two producers through ub_mutex2_1. Until ub_hsctl_1 exists, the FIFO is built in its interim form from ub_c2_1 and kit gates. The merge is in place, through the drawn ub_mutex2_1. Beside the FIFO runs the self-timed ring, which holds one stage of each cell the block does not use elsewhere, so far ub_ac2p_1, ub_dc2_1 and ub_dor2_1.
 
 ## Interim design
 
@@ -33,23 +33,27 @@ The mutex has no reset. Its grants are low whenever both requests are low, so th
 
 ### Ring
 
-The ring has three stages, ub_ac2p_1, ub_c2_1 and ub_dc2_1. Each stage takes the output of the stage before it and the inverted output of the stage after it. On ub_ac2p_1 the stage before drives P and the inverted next stage drives A, so the stage clears as soon as the next one has taken its token. During reset sg13g2_or2_1 gates force ub_ac2p_1's inputs high and sg13g2_and2_1 gates hold the others' low, so the ring always starts from 1, 0, 0 with two neighbours that differ. It then runs freely, and RING shows its speed.
+The ring has four stages, ub_ac2p_1, ub_c2_1, ub_dc2_1 and ub_dor2_1. Each stage takes the output of the stage before it and the inverted output of the stage after it. On ub_ac2p_1 the stage before drives P and the inverted next stage drives A, so the stage clears as soon as the next one has taken its token. During reset sg13g2_or2_1 gates force ub_ac2p_1's inputs high and sg13g2_and2_1 gates hold the others' low, so the ring always starts from 1, 0, 0, 0 with two neighbours that differ. It then runs freely, and RING shows its speed.
+
+ub_dor2_1 works there as a one-rail PCHB stage. The stage before drives A, the inverted next stage drives EN, and a tie cell holds B low. With B low its function Z' = EN (Z + A) + !EN Z A is the C-element of A and EN, so the stage takes its token in evaluation and gives it back in precharge once A has fallen. Its min_pulse_width on A always holds, because the stage before keeps A high until Z has risen. In reset EN is low with A low, and the clear path takes Z to 0.
 
 ### Cells
 
 | Cell | FIFO | Merge | Ring | Block |
 |---|---|---|---|---|
 | sg13g2_dlhq_1 | 32 | | | 32 |
-| sg13g2_and2_1 | 8 | | 4 | 12 |
-| sg13g2_inv_1 | 8 | | 4 | 12 |
+| sg13g2_and2_1 | 8 | | 6 | 14 |
+| sg13g2_inv_1 | 8 | | 5 | 13 |
 | sg13g2_mux2_1 | | 8 | | 8 |
 | sg13g2_nor2b_1 | | 2 | | 2 |
 | sg13g2_or2_1 | | 1 | 2 | 3 |
+| sg13g2_tielo | | | 1 | 1 |
 | ub_c2_1 | 4 | 2 | 1 | 7 |
 | ub_ac2p_1 | | | 1 | 1 |
 | ub_dc2_1 | | | 1 | 1 |
+| ub_dor2_1 | | | 1 | 1 |
 | ub_mutex2_1 | | 1 | | 1 |
-| all | 52 | 14 | 13 | 79 |
+| all | 52 | 14 | 18 | 84 |
 
 ## Simulation
 
@@ -57,7 +61,7 @@ The ring has three stages, ub_ac2p_1, ub_c2_1 and ub_dc2_1. Each stage takes the
 
 Each producer sends 128 items with random pauses from its own fixed seed. Bit 7 of an item names its producer and bits 6 to 0 are a shuffle of 0 to 127, so every item of a producer is distinct. The consumer, also with random pauses, checks that each item is the next one its producer sent, and at the end that all 256 arrived. The pace changes every 32 items of the merged stream so that the FIFO both fills and runs empty. Over the second half the producers meet before each request and raise both requests in the same time step. The mutex model gives G1 any tie that it sees in one evaluation, so at every second meeting producer 1 raises its request one delta step later, and each producer wins some of these ties. How the drawn cell settles a tie is for the mutex's own benches.
 
-The testbench also checks that the grants are never both high and never X after reset, that each producer gets at least one grant while both requests are high, and that the ring starts from 1, 0, 0, never shows X, keeps two differing neighbours at every change and runs at least 1,000 cycles. The last line is PASS or FAIL with the reason.
+The testbench also checks that the grants are never both high and never X after reset, that each producer gets at least one grant while both requests are high, and that the ring starts from 1, 0, 0, 0, never shows X, keeps two differing neighbours at every change and runs at least 1,000 cycles. The last line is PASS or FAIL with the reason.
 
 | Result (latest `make icarus`) | Value |
 |---|---|
@@ -66,7 +70,7 @@ The testbench also checks that the grants are never both high and never X after 
 | requests that found the other grant high | 58 from producer 1, 54 from producer 2 |
 | grants given while both requests were high | 65, 32 to producer 1 and 33 to producer 2 |
 | of those, from requests raised in the same time step | 64, 32 to each |
-| ring | 4,845 cycles |
+| ring | 5,602 cycles |
 
 Four planted faults under tests/faults/ show that the checkers catch what they are for. One swaps two data bits of stage 1's bank, one takes stage 2's acknowledge from its own output, which loses an item, one holds the ring's first stage low in reset, which leaves the ring with no token, and one ties the merge's data select low, so producer 2's items enter as whatever DIN1 holds. All four are [[fault]] entries in signoff/ubod.toml, and tests/test_fifo_icarus.py applies them to a copy.
 
@@ -74,14 +78,14 @@ Four planted faults under tests/faults/ show that the checkers catch what they a
 
 `make block` runs ORFS on the ihp-sg13g2 platform with config.mk and ub_fifo4.sdc, and leaves its results under build/block. Our LEF, Liberty and GDS are added to the kit's. Synthesis adds no buffers and placement buffers no ports, so the routed block holds the same instances that Icarus ran. The resizer may still change a kit cell's drive, and in the latest run both admit gates became sg13g2_nor2b_2. The block has no clock, so the SDC gives its ports a budget against a virtual clock, and CTS finds no clock net and goes on.
 
-| Result (latest `make block`, 106 s of flow steps) | Value |
+| Result (latest `make block`, 105 s on three cores) | Value |
 |---|---|
-| die | 106.445 by 106.445 um |
-| cells | 79, of 1582 um2, 33 percent of the core |
+| die | 108.075 by 108.075 um |
+| cells | 84, of 1606 um2, 33 percent of the core |
 | detailed routing | 0 violations |
-| worst slack, typical corner | 0.07 ns |
+| worst slack, typical corner | 0.10 ns |
 
-The flow's time in CI is in the README's time table. signoff's routed check passes the block's GDS through the kit's DRC and LVS and finds ub_c2_1, ub_ac2p_1, ub_mutex2_1 and ub_dc2_1 as now drawn. Timing, antennas and density are not checked there. In the flow's OpenSTA at the typical corner the worst slack is 0.07 ns against the 4 ns budget. That path strings the mutex's cross arc (RIN1 to G2) onto the acknowledge loop, which no single handshake takes. Each stage's acknowledge feeds back into the previous stage's C-element, and the ring closes on itself, which made 11 loops through our cells' arcs. STA cuts each of them at one arc. The merge adds three, and ub_fifo4.sdc names the arcs that STA cuts for them.
+The flow's time in CI is in the README's time table. signoff's routed check passes the block's GDS through the kit's DRC and LVS and finds ub_c2_1, ub_ac2p_1, ub_mutex2_1, ub_dc2_1 and ub_dor2_1 as now drawn. Timing, antennas and density are not checked there. In the flow's OpenSTA at the typical corner the worst slack is 0.10 ns against the 4 ns budget. That path strings the mutex's cross arc (RIN1 to G2) onto the acknowledge loop, which no single handshake takes. Each stage's acknowledge feeds back into the previous stage's C-element, the ring closes on itself and the merge adds loops of its own, all through our cells' arcs. STA cuts each loop at one arc, and ub_fifo4.sdc names the arcs that it cuts in the FIFO and the merge.
 
 ## Rules for the final block
 

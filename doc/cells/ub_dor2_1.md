@@ -101,7 +101,7 @@ In the second review's study (studies/second_review, case 4) a stand-in held at 
 - A and B may fall while EN = 1, with Z holding. The function already gives this. We judge the cell without the plan's precharge = "!EN", so the logic check explores every move. The review of this change found that the key would drop no move of this statetable, since none returns Z to its precharged level in evaluation, so leaving it off costs nothing.
 - Falls in evaluation need a timing rule instead. A short pulse on A can leave N_DYN partly discharged with nothing to restore it, and Z then sits between the rails for tens of nanoseconds before it settles. Liberty therefore carries a min_pulse_width on A and B while EN = 1, which signoff's arcs check simulates.
 - N_DYN has a full keeper pair during evaluation, as in ub_dc2_1, and not only the PMOS that Z controls.
-- EN = 1, A = B = 0, Z = 1 is a named state of the retention and noise benches and of Liberty's leakage states, entered after the shortest legal pulse on A.
+- EN = 1, A = B = 0, Z = 1 is a named state of the retention and noise benches and of Liberty's leakage states. The retention bench enters it after the shortest legal pulse on A, and the noise bench by A falling after a start with A high.
 
 ## Retention
 
@@ -213,6 +213,12 @@ tests/cases/pchb/dor2_men_removed.patch is a deliberate test bug that deletes ME
 | ff_1p32V_125C | 0.16 mV | 95.4 mV | 57 nA | 69.4 uA |
 
 The copy without MEN lifts Z through M1, the A device and M6, and the clear path (MCZ and MCD) fights it. The test fails a cell whose Z rises by more than 1 percent of VDD or that draws more than 1 uA, and only the copy without MEN does. The lift stays under the 10 percent band of signoff's logic check, though, and the ring does not notice it. Plain ngspice runs of benches/pchb.sp with the patched schematic in place of the cell's completed 28, 18 and 40 cycles at tt, ss and ff, within one cycle of the cell's own runs. Neither the logic check nor the pchb_cycles row would therefore catch a missing MEN. The supply current in precharge is what shows it.
+
+## Noise and the block
+
+The noise bench glitches A, B and EN away from their levels in each of the twelve states that single moves reach. At the three CI corners ub_dor2_1 survives at least 0.892 V, the least at ff_1p32V_125C with EN rising in precharge while A = B = 1 and Z = 0 (README, noise table). The domino bench compares it with the paper's plain OR2 stages (doc/studies/domino_variants.md).
+
+In ub_fifo4 the cell is the fourth stage of the self-timed ring, with B tied low, where it works as a one-rail PCHB stage (block/ub_fifo4/README.md).
 
 ## Layout
 
