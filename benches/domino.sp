@@ -62,39 +62,54 @@ XKP N_DYN Z VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.5u ng=1
 .param glitch = 5e-09
 .csparam full = {vdd}
 
+* KLU took 15 percent less time than the default solver on the noise deck.
+.options klu
+
 vdd vdd 0 {vdd}
 
-.save v(z_dor2__z0_a0_b0_en1__a) v(a_dor2__z0_a0_b0_en1__a) v(z_footless_bare__z0_a0_b0_en1__a) v(a_footless_bare__z0_a0_b0_en1__a) v(z_footless_keeper__z0_a0_b0_en1__a) v(a_footless_keeper__z0_a0_b0_en1__a) v(z_footed_keeper__z0_a0_b0_en1__a) v(a_footed_keeper__z0_a0_b0_en1__a)
-.save i(vleak_dor2) v(z_leak_dor2) i(vleak_footless_bare) v(z_leak_footless_bare) i(v.xleak_footless_bare.veval) i(vleak_footless_keeper) v(z_leak_footless_keeper) i(v.xleak_footless_keeper.veval)
-.save i(vleak_footed_keeper) v(z_leak_footed_keeper) i(v.xleak_footed_keeper.veval)
+.save v(vdd) v(z_dor2__z0_a0_b0_en1__a) v(a_dor2__z0_a0_b0_en1__a) v(z_footless_bare__z0_a0_b0_en1__a) v(a_footless_bare__z0_a0_b0_en1__a) v(z_footless_keeper__z0_a0_b0_en1__a) v(a_footless_keeper__z0_a0_b0_en1__a) v(z_footed_keeper__z0_a0_b0_en1__a)
+.save v(a_footed_keeper__z0_a0_b0_en1__a) i(vleak_dor2) v(z_leak_dor2) i(vleak_footless_bare) v(z_leak_footless_bare) i(v.xleak_footless_bare.veval) i(vleak_footless_keeper) v(z_leak_footless_keeper)
+.save i(v.xleak_footless_keeper.veval) i(vleak_footed_keeper) v(z_leak_footed_keeper) i(v.xleak_footed_keeper.veval)
 
+.param keep_dor2__z0_a0_b0_en1__a = 1
 .param height_dor2__z0_a0_b0_en1__a = {vdd}
+.if (keep_dor2__z0_a0_b0_en1__a == 1)
 va_dor2__z0_a0_b0_en1__a a_dor2__z0_a0_b0_en1__a 0 pwl(0 {0*vdd} {glitch} {0*vdd} {glitch+base/2} {0*vdd+height_dor2__z0_a0_b0_en1__a} {glitch+base} {0*vdd})
 vb_dor2__z0_a0_b0_en1__a b_dor2__z0_a0_b0_en1__a 0 pwl(0 {0*vdd})
 ven_dor2__z0_a0_b0_en1__a en_dor2__z0_a0_b0_en1__a 0 pwl(0 {0*vdd} {lead+0*slot} {0*vdd} {lead+0*slot+edge} {1*vdd})
 xdor2__z0_a0_b0_en1__a a_dor2__z0_a0_b0_en1__a b_dor2__z0_a0_b0_en1__a en_dor2__z0_a0_b0_en1__a z_dor2__z0_a0_b0_en1__a vdd 0 ub_dor2_1
 cz_dor2__z0_a0_b0_en1__a z_dor2__z0_a0_b0_en1__a 0 {load}
+.endif
 
+.param keep_footless_bare__z0_a0_b0_en1__a = 1
 .param height_footless_bare__z0_a0_b0_en1__a = {vdd}
+.if (keep_footless_bare__z0_a0_b0_en1__a == 1)
 va_footless_bare__z0_a0_b0_en1__a a_footless_bare__z0_a0_b0_en1__a 0 pwl(0 {0*vdd} {glitch} {0*vdd} {glitch+base/2} {0*vdd+height_footless_bare__z0_a0_b0_en1__a} {glitch+base} {0*vdd})
 vb_footless_bare__z0_a0_b0_en1__a b_footless_bare__z0_a0_b0_en1__a 0 pwl(0 {0*vdd})
 ven_footless_bare__z0_a0_b0_en1__a en_footless_bare__z0_a0_b0_en1__a 0 pwl(0 {0*vdd} {lead+0*slot} {0*vdd} {lead+0*slot+edge} {1*vdd})
 xfootless_bare__z0_a0_b0_en1__a a_footless_bare__z0_a0_b0_en1__a b_footless_bare__z0_a0_b0_en1__a en_footless_bare__z0_a0_b0_en1__a z_footless_bare__z0_a0_b0_en1__a vdd 0 dom_footless_bare
 cz_footless_bare__z0_a0_b0_en1__a z_footless_bare__z0_a0_b0_en1__a 0 {load}
+.endif
 
+.param keep_footless_keeper__z0_a0_b0_en1__a = 1
 .param height_footless_keeper__z0_a0_b0_en1__a = {vdd}
+.if (keep_footless_keeper__z0_a0_b0_en1__a == 1)
 va_footless_keeper__z0_a0_b0_en1__a a_footless_keeper__z0_a0_b0_en1__a 0 pwl(0 {0*vdd} {glitch} {0*vdd} {glitch+base/2} {0*vdd+height_footless_keeper__z0_a0_b0_en1__a} {glitch+base} {0*vdd})
 vb_footless_keeper__z0_a0_b0_en1__a b_footless_keeper__z0_a0_b0_en1__a 0 pwl(0 {0*vdd})
 ven_footless_keeper__z0_a0_b0_en1__a en_footless_keeper__z0_a0_b0_en1__a 0 pwl(0 {0*vdd} {lead+0*slot} {0*vdd} {lead+0*slot+edge} {1*vdd})
 xfootless_keeper__z0_a0_b0_en1__a a_footless_keeper__z0_a0_b0_en1__a b_footless_keeper__z0_a0_b0_en1__a en_footless_keeper__z0_a0_b0_en1__a z_footless_keeper__z0_a0_b0_en1__a vdd 0 dom_footless_keeper
 cz_footless_keeper__z0_a0_b0_en1__a z_footless_keeper__z0_a0_b0_en1__a 0 {load}
+.endif
 
+.param keep_footed_keeper__z0_a0_b0_en1__a = 1
 .param height_footed_keeper__z0_a0_b0_en1__a = {vdd}
+.if (keep_footed_keeper__z0_a0_b0_en1__a == 1)
 va_footed_keeper__z0_a0_b0_en1__a a_footed_keeper__z0_a0_b0_en1__a 0 pwl(0 {0*vdd} {glitch} {0*vdd} {glitch+base/2} {0*vdd+height_footed_keeper__z0_a0_b0_en1__a} {glitch+base} {0*vdd})
 vb_footed_keeper__z0_a0_b0_en1__a b_footed_keeper__z0_a0_b0_en1__a 0 pwl(0 {0*vdd})
 ven_footed_keeper__z0_a0_b0_en1__a en_footed_keeper__z0_a0_b0_en1__a 0 pwl(0 {0*vdd} {lead+0*slot} {0*vdd} {lead+0*slot+edge} {1*vdd})
 xfooted_keeper__z0_a0_b0_en1__a a_footed_keeper__z0_a0_b0_en1__a b_footed_keeper__z0_a0_b0_en1__a en_footed_keeper__z0_a0_b0_en1__a z_footed_keeper__z0_a0_b0_en1__a vdd 0 dom_footed_keeper
 cz_footed_keeper__z0_a0_b0_en1__a z_footed_keeper__z0_a0_b0_en1__a 0 {load}
+.endif
 
 vleak_dor2 vdd_leak_dor2 0 {vdd}
 ven_leak_dor2 en_leak_dor2 0 pwl(0 0 {lead} 0 {lead+edge} {vdd})
@@ -121,8 +136,6 @@ cz_leak_footed_keeper z_leak_footed_keeper 0 {load}
 set wr_singlescale
 set wr_vecnames
 set numdgt = 10
-set waves = ( )
-set waves = ( $waves v(z_dor2__z0_a0_b0_en1__a) v(a_dor2__z0_a0_b0_en1__a) v(z_footless_bare__z0_a0_b0_en1__a) v(a_footless_bare__z0_a0_b0_en1__a) v(z_footless_keeper__z0_a0_b0_en1__a) v(a_footless_keeper__z0_a0_b0_en1__a) v(z_footed_keeper__z0_a0_b0_en1__a) v(a_footed_keeper__z0_a0_b0_en1__a) )
 
 echo "vdd $&full" > domino_runs.txt
 echo "window 4.5e-09 5e-09 1.03e-08" >> domino_runs.txt
@@ -139,6 +152,10 @@ let high_dor2__z0_a0_b0_en1__a = full
 let high_footless_bare__z0_a0_b0_en1__a = full
 let high_footless_keeper__z0_a0_b0_en1__a = full
 let high_footed_keeper__z0_a0_b0_en1__a = full
+let live_dor2__z0_a0_b0_en1__a = 1
+let live_footless_bare__z0_a0_b0_en1__a = 1
+let live_footless_keeper__z0_a0_b0_en1__a = 1
+let live_footed_keeper__z0_a0_b0_en1__a = 1
 let middle = 0
 let deviation = 0
 
@@ -168,98 +185,143 @@ let current = mean(i(v.xleak_footed_keeper.veval))
 echo "leak footed_keeper eval $&current" >> domino_runs.txt
 
 foreach run 0 1 2 3 4 5 6 7 8
-  let middle = (low_dor2__z0_a0_b0_en1__a + high_dor2__z0_a0_b0_en1__a) / 2
-  if $run eq 0
-    let middle = full
+  if live_dor2__z0_a0_b0_en1__a > 0.5
+    let middle = (low_dor2__z0_a0_b0_en1__a + high_dor2__z0_a0_b0_en1__a) / 2
+    if $run eq 0
+      let middle = full
+    end
+    alterparam height_dor2__z0_a0_b0_en1__a = $&middle
+    echo "height {$run} dor2__z0_a0_b0_en1__a $&middle" >> domino_runs.txt
   end
-  alterparam height_dor2__z0_a0_b0_en1__a = $&middle
-  echo "height {$run} dor2__z0_a0_b0_en1__a $&middle" >> domino_runs.txt
-  let middle = (low_footless_bare__z0_a0_b0_en1__a + high_footless_bare__z0_a0_b0_en1__a) / 2
-  if $run eq 0
-    let middle = full
+  if live_footless_bare__z0_a0_b0_en1__a > 0.5
+    let middle = (low_footless_bare__z0_a0_b0_en1__a + high_footless_bare__z0_a0_b0_en1__a) / 2
+    if $run eq 0
+      let middle = full
+    end
+    alterparam height_footless_bare__z0_a0_b0_en1__a = $&middle
+    echo "height {$run} footless_bare__z0_a0_b0_en1__a $&middle" >> domino_runs.txt
   end
-  alterparam height_footless_bare__z0_a0_b0_en1__a = $&middle
-  echo "height {$run} footless_bare__z0_a0_b0_en1__a $&middle" >> domino_runs.txt
-  let middle = (low_footless_keeper__z0_a0_b0_en1__a + high_footless_keeper__z0_a0_b0_en1__a) / 2
-  if $run eq 0
-    let middle = full
+  if live_footless_keeper__z0_a0_b0_en1__a > 0.5
+    let middle = (low_footless_keeper__z0_a0_b0_en1__a + high_footless_keeper__z0_a0_b0_en1__a) / 2
+    if $run eq 0
+      let middle = full
+    end
+    alterparam height_footless_keeper__z0_a0_b0_en1__a = $&middle
+    echo "height {$run} footless_keeper__z0_a0_b0_en1__a $&middle" >> domino_runs.txt
   end
-  alterparam height_footless_keeper__z0_a0_b0_en1__a = $&middle
-  echo "height {$run} footless_keeper__z0_a0_b0_en1__a $&middle" >> domino_runs.txt
-  let middle = (low_footed_keeper__z0_a0_b0_en1__a + high_footed_keeper__z0_a0_b0_en1__a) / 2
-  if $run eq 0
-    let middle = full
+  if live_footed_keeper__z0_a0_b0_en1__a > 0.5
+    let middle = (low_footed_keeper__z0_a0_b0_en1__a + high_footed_keeper__z0_a0_b0_en1__a) / 2
+    if $run eq 0
+      let middle = full
+    end
+    alterparam height_footed_keeper__z0_a0_b0_en1__a = $&middle
+    echo "height {$run} footed_keeper__z0_a0_b0_en1__a $&middle" >> domino_runs.txt
   end
-  alterparam height_footed_keeper__z0_a0_b0_en1__a = $&middle
-  echo "height {$run} footed_keeper__z0_a0_b0_en1__a $&middle" >> domino_runs.txt
   reset
   tran 20p 1.03e-08 4.5e-09
+  set waves = ( v(vdd) )
+  if live_dor2__z0_a0_b0_en1__a > 0.5
+    set waves = ( $waves v(z_dor2__z0_a0_b0_en1__a) v(a_dor2__z0_a0_b0_en1__a) )
+  end
+  if live_footless_bare__z0_a0_b0_en1__a > 0.5
+    set waves = ( $waves v(z_footless_bare__z0_a0_b0_en1__a) v(a_footless_bare__z0_a0_b0_en1__a) )
+  end
+  if live_footless_keeper__z0_a0_b0_en1__a > 0.5
+    set waves = ( $waves v(z_footless_keeper__z0_a0_b0_en1__a) v(a_footless_keeper__z0_a0_b0_en1__a) )
+  end
+  if live_footed_keeper__z0_a0_b0_en1__a > 0.5
+    set waves = ( $waves v(z_footed_keeper__z0_a0_b0_en1__a) v(a_footed_keeper__z0_a0_b0_en1__a) )
+  end
   set file = domino_run_{$run}.txt
   wrdata $file $waves
   echo "run {$run} $file" >> domino_runs.txt
-  let deviation = 0
-  if vecmax(v(z_dor2__z0_a0_b0_en1__a)) - 0 > deviation
-    let deviation = vecmax(v(z_dor2__z0_a0_b0_en1__a)) - 0
+  if live_dor2__z0_a0_b0_en1__a > 0.5
+    let deviation = 0
+    if vecmax(v(z_dor2__z0_a0_b0_en1__a)) - 0 > deviation
+      let deviation = vecmax(v(z_dor2__z0_a0_b0_en1__a)) - 0
+    end
+    if 0 - vecmin(v(z_dor2__z0_a0_b0_en1__a)) > deviation
+      let deviation = 0 - vecmin(v(z_dor2__z0_a0_b0_en1__a))
+    end
+    let middle = (low_dor2__z0_a0_b0_en1__a + high_dor2__z0_a0_b0_en1__a) / 2
+    if $run eq 0
+      let middle = full
+    end
+    if deviation > 0.1 * full
+      let high_dor2__z0_a0_b0_en1__a = middle
+    else
+      let low_dor2__z0_a0_b0_en1__a = middle
+      if $run eq 0
+        let live_dor2__z0_a0_b0_en1__a = 0
+        alterparam keep_dor2__z0_a0_b0_en1__a = 0
+      end
+    end
   end
-  if 0 - vecmin(v(z_dor2__z0_a0_b0_en1__a)) > deviation
-    let deviation = 0 - vecmin(v(z_dor2__z0_a0_b0_en1__a))
+  if live_footless_bare__z0_a0_b0_en1__a > 0.5
+    let deviation = 0
+    if vecmax(v(z_footless_bare__z0_a0_b0_en1__a)) - 0 > deviation
+      let deviation = vecmax(v(z_footless_bare__z0_a0_b0_en1__a)) - 0
+    end
+    if 0 - vecmin(v(z_footless_bare__z0_a0_b0_en1__a)) > deviation
+      let deviation = 0 - vecmin(v(z_footless_bare__z0_a0_b0_en1__a))
+    end
+    let middle = (low_footless_bare__z0_a0_b0_en1__a + high_footless_bare__z0_a0_b0_en1__a) / 2
+    if $run eq 0
+      let middle = full
+    end
+    if deviation > 0.1 * full
+      let high_footless_bare__z0_a0_b0_en1__a = middle
+    else
+      let low_footless_bare__z0_a0_b0_en1__a = middle
+      if $run eq 0
+        let live_footless_bare__z0_a0_b0_en1__a = 0
+        alterparam keep_footless_bare__z0_a0_b0_en1__a = 0
+      end
+    end
   end
-  let middle = (low_dor2__z0_a0_b0_en1__a + high_dor2__z0_a0_b0_en1__a) / 2
-  if $run eq 0
-    let middle = full
+  if live_footless_keeper__z0_a0_b0_en1__a > 0.5
+    let deviation = 0
+    if vecmax(v(z_footless_keeper__z0_a0_b0_en1__a)) - 0 > deviation
+      let deviation = vecmax(v(z_footless_keeper__z0_a0_b0_en1__a)) - 0
+    end
+    if 0 - vecmin(v(z_footless_keeper__z0_a0_b0_en1__a)) > deviation
+      let deviation = 0 - vecmin(v(z_footless_keeper__z0_a0_b0_en1__a))
+    end
+    let middle = (low_footless_keeper__z0_a0_b0_en1__a + high_footless_keeper__z0_a0_b0_en1__a) / 2
+    if $run eq 0
+      let middle = full
+    end
+    if deviation > 0.1 * full
+      let high_footless_keeper__z0_a0_b0_en1__a = middle
+    else
+      let low_footless_keeper__z0_a0_b0_en1__a = middle
+      if $run eq 0
+        let live_footless_keeper__z0_a0_b0_en1__a = 0
+        alterparam keep_footless_keeper__z0_a0_b0_en1__a = 0
+      end
+    end
   end
-  if deviation > 0.1 * full
-    let high_dor2__z0_a0_b0_en1__a = middle
-  else
-    let low_dor2__z0_a0_b0_en1__a = middle
-  end
-  let deviation = 0
-  if vecmax(v(z_footless_bare__z0_a0_b0_en1__a)) - 0 > deviation
-    let deviation = vecmax(v(z_footless_bare__z0_a0_b0_en1__a)) - 0
-  end
-  if 0 - vecmin(v(z_footless_bare__z0_a0_b0_en1__a)) > deviation
-    let deviation = 0 - vecmin(v(z_footless_bare__z0_a0_b0_en1__a))
-  end
-  let middle = (low_footless_bare__z0_a0_b0_en1__a + high_footless_bare__z0_a0_b0_en1__a) / 2
-  if $run eq 0
-    let middle = full
-  end
-  if deviation > 0.1 * full
-    let high_footless_bare__z0_a0_b0_en1__a = middle
-  else
-    let low_footless_bare__z0_a0_b0_en1__a = middle
-  end
-  let deviation = 0
-  if vecmax(v(z_footless_keeper__z0_a0_b0_en1__a)) - 0 > deviation
-    let deviation = vecmax(v(z_footless_keeper__z0_a0_b0_en1__a)) - 0
-  end
-  if 0 - vecmin(v(z_footless_keeper__z0_a0_b0_en1__a)) > deviation
-    let deviation = 0 - vecmin(v(z_footless_keeper__z0_a0_b0_en1__a))
-  end
-  let middle = (low_footless_keeper__z0_a0_b0_en1__a + high_footless_keeper__z0_a0_b0_en1__a) / 2
-  if $run eq 0
-    let middle = full
-  end
-  if deviation > 0.1 * full
-    let high_footless_keeper__z0_a0_b0_en1__a = middle
-  else
-    let low_footless_keeper__z0_a0_b0_en1__a = middle
-  end
-  let deviation = 0
-  if vecmax(v(z_footed_keeper__z0_a0_b0_en1__a)) - 0 > deviation
-    let deviation = vecmax(v(z_footed_keeper__z0_a0_b0_en1__a)) - 0
-  end
-  if 0 - vecmin(v(z_footed_keeper__z0_a0_b0_en1__a)) > deviation
-    let deviation = 0 - vecmin(v(z_footed_keeper__z0_a0_b0_en1__a))
-  end
-  let middle = (low_footed_keeper__z0_a0_b0_en1__a + high_footed_keeper__z0_a0_b0_en1__a) / 2
-  if $run eq 0
-    let middle = full
-  end
-  if deviation > 0.1 * full
-    let high_footed_keeper__z0_a0_b0_en1__a = middle
-  else
-    let low_footed_keeper__z0_a0_b0_en1__a = middle
+  if live_footed_keeper__z0_a0_b0_en1__a > 0.5
+    let deviation = 0
+    if vecmax(v(z_footed_keeper__z0_a0_b0_en1__a)) - 0 > deviation
+      let deviation = vecmax(v(z_footed_keeper__z0_a0_b0_en1__a)) - 0
+    end
+    if 0 - vecmin(v(z_footed_keeper__z0_a0_b0_en1__a)) > deviation
+      let deviation = 0 - vecmin(v(z_footed_keeper__z0_a0_b0_en1__a))
+    end
+    let middle = (low_footed_keeper__z0_a0_b0_en1__a + high_footed_keeper__z0_a0_b0_en1__a) / 2
+    if $run eq 0
+      let middle = full
+    end
+    if deviation > 0.1 * full
+      let high_footed_keeper__z0_a0_b0_en1__a = middle
+    else
+      let low_footed_keeper__z0_a0_b0_en1__a = middle
+      if $run eq 0
+        let live_footed_keeper__z0_a0_b0_en1__a = 0
+        alterparam keep_footed_keeper__z0_a0_b0_en1__a = 0
+      end
+    end
   end
 end
 .endc

@@ -23,6 +23,8 @@ def write_folder(folder, prefix, thresholds, edit=None, extra=()):
         header = ["time"]
         columns = []
         for name, (cell, threshold, rail) in cases:
+            if run >= len(results[name].tried):
+                continue
             height, passed = results[name].tried[run]
             level = rail * FULL
             moved = level if passed else abs(FULL - level)

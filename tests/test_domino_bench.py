@@ -89,7 +89,7 @@ def test_reference_that_fails_everywhere_fails(tmp_path, capsys):
 @pytest.mark.parametrize("values, message", [
     ({short: value for short, value in LEAK.items() if short != "footed_keeper"}, "reading of footed_keeper"),
     (dict(LEAK, footless_keeper=(24e-9, 0.001, None)), "no eval reading of footless_keeper"),
-    (dict(LEAK, dor2=(80e-9, 0.2, None)), "Z reached"),
+    (dict(LEAK, dor2=(80e-9, 0.121, None)), "Z reached"),
     (dict(LEAK, footed_keeper=(-1e-12, 0.001, 8.5e-9)), "draws"),
 ])
 def test_bad_leakage_readings_fail(values, message, tmp_path, capsys):

@@ -40,7 +40,7 @@ def test_model_that_always_fails_reports_zero():
 def test_model_that_never_fails_reports_the_top_and_says_so():
     result = glitch.bisect(lambda height: True, FULL)
     assert result.low == FULL and result.never_failed
-    assert [height for height, _ in result.tried] == [FULL] * (glitch.HALVINGS + 1)
+    assert result.tried == ((FULL, True),)
     record = glitch.Record("case", "cell", "z0_a0", "A", "up", (("Z", 0),))
     assert "never failed" in glitch.describe(record, result)
 
@@ -64,16 +64,32 @@ def test_deck_judges_both_sides_of_each_rail():
         assert f"if {rail} - vecmin(v({node})) > deviation" in text
 
 
+def test_a_case_that_survives_the_top_leaves_the_netlist():
+    text = noise.DECK.read_text()
+    name = "ub_c2_1__z0_a0_b0__a"
+    block = text[text.index(f".if (keep_{name} == 1)"):]
+    assert block[:block.index(".endif")].count(f"x{name} ") == 1
+    assert f"        alterparam keep_{name} = 0" in text
+
+
 def test_replay_fails_on_a_height_the_bisection_never_picks():
     result = glitch.bisect(lambda height: height < 0.5, FULL)
     heights = [height for height, _ in result.tried]
     outcomes = [passed for _, passed in result.tried]
     assert glitch.replay(heights, outcomes, FULL, "case").low == result.low
+    with pytest.raises(BenchError, match="8 runs where the bisection takes 9"):
+        glitch.replay(heights[:-1], outcomes[:-1], FULL, "case")
     heights[3] += 0.01
     with pytest.raises(BenchError, match="run 3 took"):
         glitch.replay(heights, outcomes, FULL, "case")
-    with pytest.raises(BenchError, match="runs"):
-        glitch.replay(heights[:-1], outcomes[:-1], FULL, "case")
+
+
+def test_replay_fails_on_a_run_after_passing_the_top_or_a_stop_after_failing_it():
+    assert glitch.replay([FULL], [True], FULL, "case").never_failed
+    with pytest.raises(BenchError, match="2 runs where the bisection takes 1"):
+        glitch.replay([FULL, FULL], [True, True], FULL, "case")
+    with pytest.raises(BenchError, match="1 runs where the bisection takes 9"):
+        glitch.replay([FULL], [False], FULL, "case")
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -46,7 +46,7 @@ Each cell is drawn by the package ubod with klayout.db from one rule table, ubod
 
 The benches in benches/ are ngspice decks that signoff runs on the extracted netlists at every corner. The kit bench compares ub_c2_1 and ub_ac2p_1 with the kit-cell loops they replace, which tests/cases/kit/ builds from kit cells. The mutex bench runs ub_mutex2_1's arrivals, handovers and a search for its balance point, and gives the grant overlap and the resolution time constant. The retention bench holds ub_dc2_1 and ub_dor2_1 in each state that leaves a node kept, for up to 20 ms, and gives the shortest pause before Z moves by 10 percent of VDD. The PCHB ring bench runs three dual-rail stages of ub_dor2_1 with one token and counts its handshake cycles. The noise and domino benches are described below.
 
-The noise bench holds every built cell, and the two kit-cell loops for comparison, in every state that single input moves reach, and glitches each input in turn away from its level with a triangle of 300 ps base. Every output carries 1 fF, the lightest Liberty load, where a cell follows a glitch most readily. The glitch's height is found by bisection to VDD/256 in nine runs, with all 102 cases in one netlist and each on its own bracket, and a height passes when every output stays within 10 percent of VDD of its rail until 5 ns after the glitch. The reader judges each run again from the waveforms and replays the bisection. It fails when the deck ran another height than the replay gives, when a case never reached its state, or when a glitch fell short of its height, and it prints the worst case of each cell with its state and input. The domino bench runs the paper's three plain OR2 stages next to ub_dor2_1 with the same search, and doc/studies/domino_variants.md gives its results. Both decks are written by their modules in ubod/benches (`python3 -m ubod.benches.noise --deck benches/noise.sp`), and a test holds each committed deck to its generator.
+The noise bench holds every built cell, and the two kit-cell loops for comparison, in every state that single input moves reach, and glitches each input in turn away from its level with a triangle of 300 ps base. Every output carries 1 fF, the lightest Liberty load, where a cell follows a glitch most readily. All 102 cases sit in one netlist, each with its own bracket. Every case first takes a glitch of the full supply, and a case that survives it is done and leaves the netlist. The others run eight halvings of their bracket, to VDD/256. A height passes when every output stays within 10 percent of VDD of its rail, on either side, until 5 ns after the glitch. The reader judges each run again from the waveforms and replays the bisection. It fails when the deck ran another height or another number of runs than the replay gives, when a case never reached its state, or when a glitch fell short of its height, and it prints the worst case of each cell with its state and input. The domino bench runs the paper's three plain OR2 stages next to ub_dor2_1 with the same search, and doc/studies/domino_variants.md gives its results. Both decks are written by their modules in ubod/benches (`python3 -m ubod.benches.noise --deck benches/noise.sp`), and a test holds each committed deck to its generator.
 
 | Cell | tt_1p20V_27C | ss_1p08V_125C | ff_1p32V_125C | Worst case at ff_1p32V_125C |
 |---|---|---|---|---|
