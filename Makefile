@@ -58,7 +58,10 @@ icarus:
 	tail -1 build/icarus/ub_fifo4.txt | grep -q '^PASS '
 
 # place and route of the block in ORFS, with the results under build/block
+# ORFS remakes its KLayout tech file only when the tech LEF changes, not when our LEF list does,
+# and a stale one merges a newly added cell as an empty macro. So the file goes before every run.
 block: gds
+	rm -f build/block/objects/ihp-sg13g2/ub_fifo4/base/klayout.lyt
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/$(BLOCK)/config.mk WORK_HOME=$(CURDIR)/build/block
 
 corners: all block

@@ -8,9 +8,8 @@
 .SUBCKT dom_footless_bare A B EN Z VDD VSS
 * ub_dor2_1's M1
 X1 N_DYN EN VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
-* ub_dor2_1's MA, source on VSS through VEVAL
+* ub_dor2_1's MA and MB, sources on VSS through VEVAL
 XA N_DYN A N_EVAL VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-* ub_dor2_1's MB, source on VSS through VEVAL
 XB N_DYN B N_EVAL VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
 VEVAL N_EVAL VSS 0
 * ub_dor2_1's M7
@@ -22,9 +21,8 @@ X6 Z N_DYN VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .SUBCKT dom_footless_keeper A B EN Z VDD VSS
 * ub_dor2_1's M1
 X1 N_DYN EN VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
-* ub_dor2_1's MA, source on VSS through VEVAL
+* ub_dor2_1's MA and MB, sources on VSS through VEVAL
 XA N_DYN A N_EVAL VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-* ub_dor2_1's MB, source on VSS through VEVAL
 XB N_DYN B N_EVAL VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
 VEVAL N_EVAL VSS 0
 * ub_dor2_1's M7
@@ -38,9 +36,8 @@ XKP N_DYN Z VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.5u ng=1
 .SUBCKT dom_footed_keeper A B EN Z VDD VSS
 * ub_dor2_1's M1
 X1 N_DYN EN VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
-* ub_dor2_1's MA, source on N_FOOT through VEVAL
+* ub_dor2_1's MA and MB, sources on N_FOOT through VEVAL
 XA N_DYN A N_EVAL VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-* ub_dor2_1's MB, source on N_FOOT through VEVAL
 XB N_DYN B N_EVAL VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
 VEVAL N_EVAL N_FOOT 0
 * ub_dor2_1's M4

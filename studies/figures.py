@@ -1,6 +1,8 @@
-"""Figures that the study decks print as name = value lines, shared by the studies' runners."""
+"""What the studies' runners share: the figures their decks print as name = value lines, and a run's end."""
 import math
 import re
+import resource
+import time
 
 
 class StudyError(Exception):
@@ -50,3 +52,18 @@ def maybe(figures, name):
     if name not in figures:
         raise StudyError(f"the deck did not print {name}")
     return figures[name]
+
+
+def run_line(work, start, jobs):
+    """How many ngspice runs the work folder holds, and their wall and CPU time."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    made = sum(1 for folder in work.iterdir() if folder.is_dir())
+    return (f"{made} ngspice runs in {time.monotonic() - start:.0f} s with {jobs} at once, "
+            f"{used.ru_utime + used.ru_stime:.0f} s of CPU\n")
+
+
+def finish(work, text):
+    """The report into the work folder and onto stdout."""
+    (work / "report.txt").write_text(text)
+    print(text, end="")
+    print(f"decks and logs in {work}")

@@ -2,7 +2,6 @@
 import argparse
 import math
 import os
-import resource
 import re
 import shutil
 import subprocess
@@ -641,13 +640,8 @@ def main(argv=None):
     except StudyError as error:
         print(f"dc2 sizing: {error}", file=sys.stderr)
         return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    made = sum(1 for folder in work.iterdir() if folder.is_dir())
-    text += (f"{made} ngspice runs in {time.monotonic() - start:.0f} s with {arguments.jobs} at once, "
-             f"{used.ru_utime + used.ru_stime:.0f} s of CPU\n")
-    (work / "report.txt").write_text(text)
-    print(text, end="")
-    print(f"decks and logs in {work}")
+    text += shared_figures.run_line(work, start, arguments.jobs)
+    shared_figures.finish(work, text)
     return 0
 
 

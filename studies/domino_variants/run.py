@@ -3,7 +3,6 @@ import argparse
 import importlib.util
 import json
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -20,6 +19,7 @@ REPOSITORY = HERE.parents[1]
 _SPEC = importlib.util.spec_from_file_location("dor2_sizing", HERE.parent / "dor2_sizing/run.py")
 dor2 = importlib.util.module_from_spec(_SPEC)
 _SPEC.loader.exec_module(dor2)
+import figures as shared_figures  # noqa: E402
 from figures import StudyError, need, read_figures  # noqa: E402
 
 sys.path.insert(0, str(REPOSITORY))
@@ -604,13 +604,8 @@ def main(argv=None):
         print(f"domino variants: {error}", file=sys.stderr)
         return 1
     (work / "plot.json").write_text(json.dumps(plot_data(results), indent=1) + "\n")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    made = sum(1 for folder in work.iterdir() if folder.is_dir())
-    text += (f"{made} ngspice runs in {time.monotonic() - start:.0f} s with {arguments.jobs} at once, "
-             f"{used.ru_utime + used.ru_stime:.0f} s of CPU\n")
-    (work / "report.txt").write_text(text)
-    print(text, end="")
-    print(f"decks and logs in {work}")
+    text += shared_figures.run_line(work, start, arguments.jobs)
+    shared_figures.finish(work, text)
     return 0
 
 

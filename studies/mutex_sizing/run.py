@@ -454,9 +454,7 @@ def main(argv=None):
         print(f"mutex sizing: {error}", file=sys.stderr)
         return 1
     text += f"{len(results)} decks in {time.monotonic() - start:.0f} s with {arguments.jobs} at once\n"
-    (work / "report.txt").write_text(text)
-    print(text, end="")
-    print(f"decks and logs in {work}")
+    shared_figures.finish(work, text)
     return 0
 
 

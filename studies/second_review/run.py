@@ -517,9 +517,7 @@ def main(argv=None):
     except StudyError as error:
         print(f"second review: {error}", file=sys.stderr)
         return 1
-    (work / "report.txt").write_text(text)
-    print(text, end="")
-    print(f"decks and logs in {work}")
+    shared_figures.finish(work, text)
     return 0
 
 

@@ -10,6 +10,7 @@ from .waves import BenchError, parse_number, post_script, text_lines
 
 PORTS = ("A", "B", "EN", "Z", "VDD", "VSS")
 
+
 # The three stages of the paper's Table 1 that carry no scheme of their own, as its Problem
 # Statement describes them: a precharge PMOS, A and B in parallel, an output inverter, and the
 # feedback keeper and the clocked foot where the name says so. The figures are missing from our
@@ -17,59 +18,26 @@ PORTS = ("A", "B", "EN", "Z", "VDD", "VSS")
 # takes the name and size of the ub_dor2_1 device it copies. VEVAL is 0 V and senses the evaluation
 # network's current at its sources, which stay still while a keeperless N_DYN droops; at the drains
 # the droop's displacement current would hide part of the leakage.
-VARIANTS = {
-    "dom_footless_bare": """\
-.SUBCKT dom_footless_bare A B EN Z VDD VSS
-* ub_dor2_1's M1
-M1 N_DYN EN VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
-* ub_dor2_1's MA, source on VSS through VEVAL
-MA N_DYN A N_EVAL VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-* ub_dor2_1's MB, source on VSS through VEVAL
-MB N_DYN B N_EVAL VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-VEVAL N_EVAL VSS 0
-* ub_dor2_1's M7
-M7 Z N_DYN VDD VDD sg13_lv_pmos m=1 w=1.06u l=0.13u ng=1
-* ub_dor2_1's M6, source on VSS
-M6 Z N_DYN VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-.ENDS
-""",
-    "dom_footless_keeper": """\
-.SUBCKT dom_footless_keeper A B EN Z VDD VSS
-* ub_dor2_1's M1
-M1 N_DYN EN VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
-* ub_dor2_1's MA, source on VSS through VEVAL
-MA N_DYN A N_EVAL VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-* ub_dor2_1's MB, source on VSS through VEVAL
-MB N_DYN B N_EVAL VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-VEVAL N_EVAL VSS 0
-* ub_dor2_1's M7
-M7 Z N_DYN VDD VDD sg13_lv_pmos m=1 w=1.06u l=0.13u ng=1
-* ub_dor2_1's M6, source on VSS
-M6 Z N_DYN VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-* ub_dor2_1's MKP
-MKP N_DYN Z VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.5u ng=1
-.ENDS
-""",
-    "dom_footed_keeper": """\
-.SUBCKT dom_footed_keeper A B EN Z VDD VSS
-* ub_dor2_1's M1
-M1 N_DYN EN VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
-* ub_dor2_1's MA, source on N_FOOT through VEVAL
-MA N_DYN A N_EVAL VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-* ub_dor2_1's MB, source on N_FOOT through VEVAL
-MB N_DYN B N_EVAL VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-VEVAL N_EVAL N_FOOT 0
-* ub_dor2_1's M4
-M4 N_FOOT EN VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-* ub_dor2_1's M7
-M7 Z N_DYN VDD VDD sg13_lv_pmos m=1 w=1.06u l=0.13u ng=1
-* ub_dor2_1's M6, source on VSS
-M6 Z N_DYN VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-* ub_dor2_1's MKP
-MKP N_DYN Z VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.5u ng=1
-.ENDS
-""",
-}
+def variant(name, foot, keeper):
+    """One stage's subcircuit text: the shared devices, with the foot and the keeper where asked."""
+    lines = [f".SUBCKT {name} A B EN Z VDD VSS",
+             "* ub_dor2_1's M1", "M1 N_DYN EN VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1",
+             f"* ub_dor2_1's MA and MB, sources on {'N_FOOT' if foot else 'VSS'} through VEVAL",
+             "MA N_DYN A N_EVAL VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1",
+             "MB N_DYN B N_EVAL VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1",
+             f"VEVAL N_EVAL {'N_FOOT' if foot else 'VSS'} 0"]
+    if foot:
+        lines += ["* ub_dor2_1's M4", "M4 N_FOOT EN VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1"]
+    lines += ["* ub_dor2_1's M7", "M7 Z N_DYN VDD VDD sg13_lv_pmos m=1 w=1.06u l=0.13u ng=1",
+              "* ub_dor2_1's M6, source on VSS", "M6 Z N_DYN VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1"]
+    if keeper:
+        lines += ["* ub_dor2_1's MKP", "MKP N_DYN Z VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.5u ng=1"]
+    return "\n".join(lines + [".ENDS", ""])
+
+
+VARIANTS = {"dom_footless_bare": variant("dom_footless_bare", foot=False, keeper=False),
+            "dom_footless_keeper": variant("dom_footless_keeper", foot=False, keeper=True),
+            "dom_footed_keeper": variant("dom_footed_keeper", foot=True, keeper=True)}
 
 # a 0 V source between two nets, the only line besides CDL that a variant may hold
 SENSE = re.compile(r"(V\w+)\s+(\S+)\s+(\S+)\s+0")

@@ -1,12 +1,11 @@
 """Kit bench: our cells against their kit-cell loops in delay, energy and area."""
-import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from ubod.rules import RuleError, kit_file
-from .waves import post_script
+from .waves import BenchError, parse_number, post_script, text_lines
 
 ROOT = Path(__file__).resolve().parents[2]
 ARCS_FILE = "kit_arcs.txt"
@@ -17,10 +16,6 @@ KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 # Z must end its arc within this fraction of VDD of its new rail
 SETTLED = 0.02
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -76,29 +71,14 @@ class Worst:
 
 # What the deck wrote
 
-def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{what} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{what} {text!r} is not finite")
-    return value
-
-
 def read_arcs(path):
     """VDD and the arcs of kit_arcs.txt, keyed by (cell, dut, arc, load)."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    if not lines:
-        raise BenchError(f"{path} is empty")
+    lines = text_lines(path)
 
     fields = lines[0].split()
     if len(fields) != 2 or fields[0] != "vdd":
         raise BenchError(f"{path} starts with {lines[0]!r}, not 'vdd VALUE'")
-    vdd = _number(fields[1], "vdd")
+    vdd = parse_number(fields[1], "vdd")
     if vdd <= 0:
         raise BenchError(f"vdd {vdd} is not positive")
     if len(lines) < 2 or lines[1].split() != HEADER.split():
@@ -117,7 +97,7 @@ def read_arcs(path):
             raise BenchError(f"{where} names {dut!r}, not {OURS} or {BASELINE}")
         if arc not in CELLS[cell].arcs:
             raise BenchError(f"{where} names arc {arc!r}, which {cell} does not have")
-        values = [_number(text, f"{where}:") for text in fields[3:]]
+        values = [parse_number(text, f"{where}:") for text in fields[3:]]
         record = Arc(cell, dut, arc, *values)
         if record.load_f < 0 or record.delay_s <= 0 or record.window_s <= 0:
             raise BenchError(f"{where} has a negative load or a delay or window that is not positive")
@@ -198,8 +178,8 @@ def macro_area(text, name, where):
     size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", match.group(1), re.M)
     if not size:
         raise BenchError(f"{where} gives MACRO {name} no SIZE")
-    width = _number(size.group(1), f"{where} {name} width")
-    height = _number(size.group(2), f"{where} {name} height")
+    width = parse_number(size.group(1), f"{where} {name} width")
+    height = parse_number(size.group(2), f"{where} {name} height")
     if width <= 0 or height <= 0:
         raise BenchError(f"{where} gives MACRO {name} SIZE {width} BY {height}")
     return width * height
@@ -260,7 +240,7 @@ def report(folder):
 
 
 def main(argv=None):
-    return post_script(argv, "kit", report, errors=(BenchError,))
+    return post_script(argv, "kit", report)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import math
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
-from .waves import post_script
+from .waves import BenchError, parse_number, post_script, text_lines
 
 RUNS_FILE = "mutex_runs.txt"
 HEADER = "kind case pair lead_s file"
@@ -58,10 +58,6 @@ FIT_LEAST_SPAN = 10
 FIT_MOST_RESIDUAL = 0.02
 
 
-class BenchError(Exception):
-    pass
-
-
 @dataclass(frozen=True)
 class Run:
     kind: str
@@ -89,39 +85,19 @@ class Result:
 
 # What the deck wrote
 
-def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{what} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{what} {text!r} is not finite")
-    return value
-
-
-def _lines(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    if not lines:
-        raise BenchError(f"{path} is empty")
-    return lines
-
-
 def read_runs(path):
     """VDD, the two grant loads by name, and the runs listed in mutex_runs.txt."""
-    lines = _lines(path)
+    lines = text_lines(path)
     fields = lines[0].split()
     if len(fields) != 2 or fields[0] != "vdd":
         raise BenchError(f"{path} starts with {lines[0]!r}, not 'vdd VALUE'")
-    vdd = _number(fields[1], "vdd")
+    vdd = parse_number(fields[1], "vdd")
     if vdd <= 0:
         raise BenchError(f"vdd {vdd} is not positive")
     fields = lines[1].split() if len(lines) > 1 else []
     if len(fields) != 3 or fields[0] != "loads":
         raise BenchError(f"{path} has no line 'loads LIGHT LARGEST' second")
-    loads = {"light": _number(fields[1], "light load"), "largest": _number(fields[2], "largest load")}
+    loads = {"light": parse_number(fields[1], "light load"), "largest": parse_number(fields[2], "largest load")}
     if not 0 < loads["light"] < loads["largest"]:
         raise BenchError(f"loads {loads['light']:g} and {loads['largest']:g} F are not light then larger")
     if len(lines) < 3 or lines[2].split() != HEADER.split():
@@ -139,14 +115,14 @@ def read_runs(path):
         if kind == "arrival":
             if case not in ARRIVALS:
                 raise BenchError(f"{where} names arrival {case!r}")
-            lead_s = _number(lead, f"{where}: lead")
+            lead_s = parse_number(lead, f"{where}: lead")
             expected = ARRIVALS[case][1]
             if abs(lead_s - expected) > LEAD_TOLERANCE * abs(expected):
                 raise BenchError(f"{where}: lead {lead_s:g} s does not belong to {case}")
         elif kind == "bisection":
             if case not in HALVINGS:
                 raise BenchError(f"{where} names halving {case!r}, not {HALVINGS[0]} to {HALVINGS[-1]}")
-            lead_s = _number(lead, f"{where}: lead")
+            lead_s = parse_number(lead, f"{where}: lead")
             if abs(lead_s) > BISECTION_START_S:
                 raise BenchError(f"{where}: lead {lead_s:g} s lies outside the bisection's bracket")
         elif kind == "handover":
@@ -174,7 +150,7 @@ def read_runs(path):
 
 def read_waves(path, names):
     """Times and the named columns of a wrdata file with one time column and vector names."""
-    lines = [line for line in _lines(path) if line.strip()]
+    lines = [line for line in text_lines(path) if line.strip()]
     header = lines[0].split()
     if not header or header[0] != "time":
         raise BenchError(f"{path} starts with {lines[0][:60]!r}, not a time column")
@@ -190,7 +166,7 @@ def read_waves(path, names):
         if len(fields) != len(header):
             raise BenchError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
         for column, text in zip(columns, fields):
-            column.append(_number(text, f"{path} line {number}:"))
+            column.append(parse_number(text, f"{path} line {number}:"))
     times = columns[0]
     if len(times) < 2:
         raise BenchError(f"{path} holds fewer than two time points")
@@ -518,7 +494,7 @@ def report(folder):
 
 
 def main(argv=None):
-    return post_script(argv, "mutex", report, errors=(BenchError,))
+    return post_script(argv, "mutex", report)
 
 
 if __name__ == "__main__":

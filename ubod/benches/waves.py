@@ -52,7 +52,7 @@ def read_waves(path, names):
     return times, {name: [row[header.index(name.lower())] for row in rows] for name in names}
 
 
-def post_script(argv, bench, report, write_deck=None, errors=(BenchError,)):
+def post_script(argv, bench, report, write_deck=None):
     """A bench's post script: report(folder) on the run folder, 1 and a line on stderr where it fails.
 
     With write_deck, --deck FILE writes the bench's deck instead.
@@ -70,7 +70,7 @@ def post_script(argv, bench, report, write_deck=None, errors=(BenchError,)):
         if not folder:
             raise BenchError("no run folder given and SIGNOFF_DIR is not set")
         text = report(folder)
-    except (BenchError, *errors) as error:
+    except BenchError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
     print(text, end="")
