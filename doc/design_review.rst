@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library went through two reviews before the cells were built. Each row below gives the case that fails, how bad it is, what we changed in the plan, and the test or run that covers it. So far ub_c2_1, ub_ac2p_1, ub_mutex2_1, ub_dc2_1 and ub_dor2_1 are built. Where the part is not built yet the last column says so and names the run that will cover the row. The second review's cases were simulated on stand-in netlists in studies/second_review, and its README gives the decks, corners and figures.
+The plan of the library went through two reviews before the cells were built, and its changes after the first five cells went through a third. Each row below gives the case that fails, how bad it is, what we changed in the plan, and the test or run that covers it. So far ub_c2_1, ub_ac2p_1, ub_mutex2_1, ub_dc2_1 and ub_dor2_1 are built. Where the part is not built yet the last column says so and names the run that will cover the row. The second review's cases were simulated on stand-in netlists in studies/second_review, and its README gives the decks, corners and figures.
 
 First review
 ------------
@@ -162,3 +162,41 @@ The rules that the second review's cases led to (doc/cells/ub_hsctl_1.md, ub_mut
      - Not built yet. The FIFO's slack bench.
 
 Found sound in the same review: ub_hsctl_1 cannot deadlock, since LT is high exactly when X = Y = 0, the only state X sets from, and RESET_B leaves X and Y at 0 with LT high (reasoned). With the plus input the new item was captured at every LT load at ss, tt and ff. A mutex release with a 2.5 ns edge gave at most 2.1 percent overlap. The FIFO's slack grew along the stages at every corner, the cold ones included.
+
+Review after the first five cells
+---------------------------------
+
+Once five cells were drawn and measured, the library's rules changed. They now cover the drive and stack order of static C-elements, a mirror-symmetric mutex with tau and offset rows, ub_dor2_1's keeper fed from N_DYN with a pulse row, the Via1 overhang at the cell edge, the slope bench's hold cases, the kit rows over the whole Liberty index and the block at 65 percent utilisation. The review worked its cases with short ngspice runs on bare latches and on the extracted cells. The figures in the last column come from ``signoff run signoff/ubod.toml`` on the extracted cells, the run that took in the new limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A mutex tau of at most 40 ps at every corner cannot be met. A bare cross-coupled NAND2 latch gives 48 to 56 ps at ss_1p08V_125C and 109 to 145 ps at ss_1p08V_m40C for every width and stack order tried, since its gm and node capacitance scale together.
+     - blocks the design
+     - The limits sit about 30 percent over the bare latch's floor at each corner, 40 ps at tt and ff, 45 ps at -40 C, 65 ps at ss_1p08V_125C and 150 ps at ss_1p08V_m40C. 40 ps everywhere stays a stretch row.
+     - The mutex bench and the rows mutex_tau_tt_ff and mutex_tau_ss. The drawn cell gives 47.25 ps at tt_1p20V_27C and 87.20 ps at ss_1p08V_125C and misses both, so they stand on signoff/pending. So does mutex_balance, since the drawn cell favours R1 by 2.4 to 4.6 ps.
+   * - R2
+     - The slope bench's runts at ff_1p32V_125C. ub_dc2_1 switches at 0.436 VDD with B rising and at 0.577 VDD with A falling, and ub_dor2_1 at 0.551 VDD with A falling, so runts inside the 0.45 and 0.55 VDD bounds leave Z at the wrong level.
+     - breaks a row
+     - The hold definition stays, since the row exists to show this weakness. The drive rule applies to static cells only. The dynamic cells' keeper ratio is resized, or the miss is listed with the switching level that the bench prints.
+     - Not built yet. The slope rows and the switching levels in the datasheets.
+   * - R3
+     - The LT pulse margin and the FIFO slack need sg13g2_dlhq_1's min_pulse_width and setup at every corner, and the kit's Liberty gives them only at its typical, slow 125 C and fast -40 C corners.
+     - breaks two rows
+     - The characteriser takes the dlhq's GATE pulse width and D to GATE setup from the kit's spice netlist at every corner, checked once against the kit's slow table (0.121 ns at 18.6 ps slew).
+     - Not built yet. The rows pulse_ub_hsctl_1 and slack_ub_fifo4.
+   * - R4
+     - ub_c2_1's delay over its kit-cell loop, taken over the whole Liberty index, is 1.085 at tt and 1.063 at ss on schematics, on the rising arcs at 2507 ps and 39 fF. No output inverter size brings it under 1.10, and widening the first stage moves the worst point to a falling arc.
+     - breaks a row
+     - The row stays at 1.0. A study sizes the set and reset stacks apart from the Z branch, with the output inverter folded within 9 sites, and records each attempt. If none reaches 1.0 the row stays on signoff/pending with the best value.
+     - The kit bench (benches/kit.sp) now runs every arc at all 25 points of the Liberty index, and kit_delay_ub_c2_1 judges the worst. On the extracted cells it gives 1.146 at tt, 1.111 at ss and 1.446 at ff_1p32V_125C, each with A or B rising at 2507 ps and 39 fF, so the row stands on signoff/pending. The study is not run yet.
+
+The review found these sound. ub_ac2p_1 restacked in the o21ai's order, with 0.90 um NMOS in its first stage and a 0.74 and 1.12 um output, stays at or below 1.0 on schematics without wiring. The Via1 overhang rule fits the kit, whose nearest Metal1 sits 0.105 um from a cell edge. ub_c2_1's switching level stays between 0.497 and 0.523 VDD at every corner. The drawn ub_ac2p_1 is not restacked yet, which the pending rows of its kit figures name. Its A and P pins start 0.09 um from the cell's left edge, so a Via1 centred on their ends puts its Metal1 pad past the 0.09 um that the overhang rule keeps, and the pins are not moved yet.
+

@@ -1,21 +1,26 @@
-"""Kit bench: our cells against their kit-cell loops in delay, energy and area."""
+"""Kit bench: our cells against their kit-cell loops in delay, energy and area over the Liberty index."""
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from ubod.characterise.decks import LOADS, SLEWS
 from ubod.rules import RuleError, kit_file
 from .waves import BenchError, parse_number, post_script, text_lines
 
 ROOT = Path(__file__).resolve().parents[2]
 ARCS_FILE = "kit_arcs.txt"
-HEADER = "cell dut arc load_f delay_s supply_j leakage_w window_s z_start_v z_end_v"
+HEADER = "cell dut arc slew_s load_f delay_s supply_j leakage_w window_s z_start_v z_end_v"
 OURS = "ours"
 BASELINE = "kit"
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 # Z must end its arc within this fraction of VDD of its new rail
 SETTLED = 0.02
+
+# A slew or load in the file names an index point when it lies this close to it. ngspice
+# prints six digits.
+ON_INDEX = 1e-4
 
 
 @dataclass(frozen=True)
@@ -47,6 +52,7 @@ class Arc:
     cell: str
     dut: str
     arc: str
+    slew_s: float
     load_f: float
     delay_s: float
     supply_j: float
@@ -64,6 +70,7 @@ class Arc:
 class Worst:
     ratio: float
     arc: str
+    slew_s: float
     load_f: float
     ours: float
     baseline: float
@@ -71,8 +78,16 @@ class Worst:
 
 # What the deck wrote
 
+def index_point(value, points, what, where):
+    """The point of the Liberty index that the value names."""
+    for point in points:
+        if abs(value - point) <= ON_INDEX * point:
+            return point
+    raise BenchError(f"{where} has {what} {value:g}, which is not on the Liberty index")
+
+
 def read_arcs(path):
-    """VDD and the arcs of kit_arcs.txt, keyed by (cell, dut, arc, load)."""
+    """VDD and the arcs of kit_arcs.txt, keyed by (cell, dut, arc, slew, load) on the Liberty index."""
     lines = text_lines(path)
 
     fields = lines[0].split()
@@ -98,12 +113,14 @@ def read_arcs(path):
         if arc not in CELLS[cell].arcs:
             raise BenchError(f"{where} names arc {arc!r}, which {cell} does not have")
         values = [parse_number(text, f"{where}:") for text in fields[3:]]
+        values[0] = index_point(values[0], SLEWS, "slew", where)
+        values[1] = index_point(values[1], LOADS, "load", where)
         record = Arc(cell, dut, arc, *values)
-        if record.load_f < 0 or record.delay_s <= 0 or record.window_s <= 0:
-            raise BenchError(f"{where} has a negative load or a delay or window that is not positive")
-        key = (cell, dut, arc, record.load_f)
+        if record.delay_s <= 0 or record.window_s <= 0:
+            raise BenchError(f"{where} has a delay or window that is not positive")
+        key = (cell, dut, arc, record.slew_s, record.load_f)
         if key in arcs:
-            raise BenchError(f"{where} repeats {cell} {dut} {arc} at {record.load_f:g} F")
+            raise BenchError(f"{where} repeats {cell} {dut} {arc} at {point(record.slew_s, record.load_f)}")
         arcs[key] = record
     if not arcs:
         raise BenchError(f"{path} holds no arcs")
@@ -125,23 +142,27 @@ def settled(record, vdd):
     return abs(record.z_end_v - final) <= SETTLED * vdd
 
 
+def point(slew, load):
+    return f"{slew * 1e12:g} ps, {load * 1e15:g} fF"
+
+
 def pairs(arcs, cell):
-    """(ours, baseline) for each of the cell's arcs at every load in the file, which must all be there."""
-    loads = sorted({load for *_, load in arcs})
+    """(ours, baseline) for each of the cell's arcs at every point of the Liberty index, which must all be there."""
     found = []
-    for load in loads:
-        for arc in CELLS[cell].arcs:
-            ours = arcs.get((cell, OURS, arc, load))
-            baseline = arcs.get((cell, BASELINE, arc, load))
-            if ours is None or baseline is None:
-                missing = OURS if ours is None else BASELINE
-                raise BenchError(f"{cell}: no {missing} {arc} at {load * 1e15:g} fF")
-            found.append((ours, baseline))
+    for slew in SLEWS:
+        for load in LOADS:
+            for arc in CELLS[cell].arcs:
+                ours = arcs.get((cell, OURS, arc, slew, load))
+                baseline = arcs.get((cell, BASELINE, arc, slew, load))
+                if ours is None or baseline is None:
+                    missing = OURS if ours is None else BASELINE
+                    raise BenchError(f"{cell}: no {missing} {arc} at {point(slew, load)}")
+                found.append((ours, baseline))
     return found
 
 
 def worst(rows):
-    """The largest of (ratio, arc, load, ours, baseline) rows."""
+    """The largest of (ratio, arc, slew, load, ours, baseline) rows."""
     if not rows:
         raise BenchError("no ratios to compare")
     return max((Worst(*row) for row in rows), key=lambda row: row.ratio)
@@ -155,16 +176,18 @@ def compare(vdd, arcs, cell):
         for record in (ours, baseline):
             if not settled(record, vdd):
                 raise BenchError(
-                    f"{cell}: {record.dut} Z ends {record.arc} at {record.load_f * 1e15:g} fF "
+                    f"{cell}: {record.dut} Z ends {record.arc} at {point(record.slew_s, record.load_f)} "
                     f"at {record.z_end_v:.4g} V, not within {SETTLED:.0%} of its rail")
-        delays.append((ours.delay_s / baseline.delay_s, ours.arc, ours.load_f, ours.delay_s, baseline.delay_s))
+        delays.append((ours.delay_s / baseline.delay_s, ours.arc, ours.slew_s, ours.load_f,
+                       ours.delay_s, baseline.delay_s))
 
         ours_energy = internal_energy(ours, vdd)
         baseline_energy = internal_energy(baseline, vdd)
         if ours_energy <= 0 or baseline_energy <= 0:
-            raise BenchError(f"{cell}: internal energy of {ours.arc} at {ours.load_f * 1e15:g} fF is not positive "
-                             f"({ours_energy:.4g} J ours, {baseline_energy:.4g} J kit loop)")
-        energies.append((ours_energy / baseline_energy, ours.arc, ours.load_f, ours_energy, baseline_energy))
+            raise BenchError(f"{cell}: internal energy of {ours.arc} at {point(ours.slew_s, ours.load_f)} is not "
+                             f"positive ({ours_energy:.4g} J ours, {baseline_energy:.4g} J kit loop)")
+        energies.append((ours_energy / baseline_energy, ours.arc, ours.slew_s, ours.load_f,
+                         ours_energy, baseline_energy))
     return worst(delays), worst(energies)
 
 
@@ -230,9 +253,9 @@ def report(folder):
             f"{cell}_delay_ratio = {delay.ratio:.4f}",
             f"{cell}_energy_ratio = {energy.ratio:.4f}",
             f"{cell}_area_ratio = {area:.4f}",
-            f"kit: worst delay on {delay.arc} at {delay.load_f * 1e15:g} fF, "
+            f"kit: worst delay on {delay.arc} at {point(delay.slew_s, delay.load_f)}, "
             f"{cell} {delay.ours * 1e12:.1f} ps against the kit loop's {delay.baseline * 1e12:.1f} ps",
-            f"kit: worst energy on {energy.arc} at {energy.load_f * 1e15:g} fF, "
+            f"kit: worst energy on {energy.arc} at {point(energy.slew_s, energy.load_f)}, "
             f"{cell} {energy.ours * 1e15:.3f} fJ against the kit loop's {energy.baseline * 1e15:.3f} fJ",
             f"kit: area {ours_area:.3f} um2 against the kit loop's {baseline_area:.3f} um2",
         ]

@@ -54,15 +54,18 @@ From the committed Liberty files, at 174 ps input slew and 39 fF load.
 
 ## Against the kit-cell loop
 
-The smallest kit loop for Z = A (P + Z) is sg13g2_o21ai_1 with A1 = P, A2 = Z and B1 = A, followed by sg13g2_inv_1 (tests/cases/kit/ub_ac2p_kit.spice), 14.515 um2. Its o21ai is the same network as our Z_N gate, so the loop has no race between gates for our cell to remove. The kit bench runs both in the same run as ub_c2_1's comparison, with a 174 ps input slew and loads of 1, 39 and 300 fF. The figures below are the worst over arcs and loads, ours over the loop's, from `signoff sim signoff/ubod.toml kit` at each corner. No row of the specification judges them.
+The smallest kit loop for Z = A (P + Z) is sg13g2_o21ai_1 with A1 = P, A2 = Z and B1 = A, followed by sg13g2_inv_1 (tests/cases/kit/ub_ac2p_kit.spice), 14.515 um2. Its o21ai is the same network as our Z_N gate, so the loop has no race between gates for our cell to remove. The kit bench runs both in the same runs as ub_c2_1's comparison, at every point of the Liberty index. The table gives our delay over the loop's, the worst over the four arcs and five loads at each slew, and the worst energy ratio, from the same runs as ub_c2_1's table.
 
-| Corner | Delay | Energy | Area |
-|---|---|---|---|
-| tt_1p20V_27C | 1.16 | 1.28 | 0.75 |
-| ss_1p08V_125C | 1.17 | 1.29 | 0.75 |
-| ff_1p32V_125C | 1.16 | 1.24 | 0.75 |
+| Corner | 18.6 ps | 174 ps | 640.8 ps | 1263 ps | 2507 ps | Worst energy |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 1.186 | 1.165 | 1.157 | 1.141 | 1.225 | 1.282 |
+| ss_1p08V_125C | 1.213 | 1.171 | 1.170 | 1.167 | 1.195 | 1.289 |
+| ff_1p32V_125C | 1.168 | 1.157 | 1.246 | 1.450 | 1.880 | 1.283 |
+| tt_1p20V_m40C | 1.190 | 1.165 | 1.161 | 1.156 | 1.220 | 1.276 |
+| ss_1p08V_m40C | 1.221 | 1.171 | 1.168 | 1.172 | 1.227 | 1.272 |
+| ff_1p32V_m40C | 1.170 | 1.157 | 1.171 | 1.287 | 1.487 | 1.284 |
 
-Both worst figures come from A falling with P low at 300 fF. The kit's cells have wider devices than ours, and its inverter's NMOS is 0.74 um against our 0.64 um, so ub_ac2p_1 is smaller and slower. Its falling arcs are slower than the loop's even at 1 fF (130 against 116 ps at tt).
+The cell is 0.75 of the loop's area but misses both the delay and the energy rows at every corner. The worst energy is always A falling with P low at 300 fF. The worst delay is A or P rising into 1 fF at the slowest slew, except at ss_1p08V_125C, where it is A falling with P low at 18.6 ps and 1 fF. The kit's cells have wider devices than ours, its inverter's NMOS is 0.74 um against our 0.64 um, and our first stage has A's NMOS at VSS, so its inner node swings with Z_N on every edge. The kit_delay_ub_ac2p_1 and kit_energy_ub_ac2p_1 rows stand on signoff/pending with these values until the cell is restacked in the o21ai's order.
 
 ## In the block
 

@@ -60,12 +60,17 @@ Each input drives two NMOS and two PMOS gates, so its capacitance is about 1.7 t
 
 ## Against the kit-cell loop
 
-The kit bench (benches/kit.sp) drives ub_c2_1 and the loop users build today from sg13g2_and2_1, sg13g2_or2_1, sg13g2_a21oi_1 and sg13g2_inv_1 from the same sources in one run, with a 174 ps input slew and loads of 1, 39 and 300 fF. Energy is what each cell's own supply gives over the arc, less leakage and the load's share. The figures below are ours over the loop's, from `signoff run signoff/ubod.toml` and `make corners` on this machine.
+The kit bench (benches/kit.sp) drives ub_c2_1 and the loop users build today from sg13g2_and2_1, sg13g2_or2_1, sg13g2_a21oi_1 and sg13g2_inv_1 from the same sources, at every point of the Liberty index, and each corner's slews run in one ngspice process. Energy is what each cell's own supply gives over the arc, less leakage and the load's share. The table gives our delay over the loop's, the worst over the four arcs and five loads at each slew, and the worst energy ratio over the whole index. The CI corners come from `signoff run signoff/ubod.toml` and the cold ones from `signoff sim signoff/ubod_corners.toml kit --corner CORNER`, both on this commit's extracted cells.
 
-| Corner | Delay at 1 fF | Delay at 39 fF | Delay at 300 fF | Worst energy |
-|---|---|---|---|---|
-| tt_1p20V_27C | 0.68 to 0.86 | 0.82 to 0.95 | 1.02 to 1.05 | 0.71 |
-| ss_1p08V_125C | 0.66 to 0.81 | 0.82 to 0.93 | 1.02 to 1.06 | 0.71 |
-| ff_1p32V_125C | 0.67 to 0.93 | 0.84 to 1.01 | 1.02 to 1.07 | 0.70 |
+| Corner | 18.6 ps | 174 ps | 640.8 ps | 1263 ps | 2507 ps | Worst energy |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 1.056 | 1.052 | 1.059 | 1.082 | 1.146 | 0.751 |
+| ss_1p08V_125C | 1.061 | 1.057 | 1.060 | 1.064 | 1.111 | 0.723 |
+| ff_1p32V_125C | 1.069 | 1.066 | 1.141 | 1.262 | 1.446 | 0.821 |
+| tt_1p20V_m40C | 1.053 | 1.049 | 1.057 | 1.069 | 1.143 | 0.732 |
+| ss_1p08V_m40C | 1.052 | 1.048 | 1.047 | 1.047 | 1.093 | 0.712 |
+| ff_1p32V_m40C | 1.057 | 1.057 | 1.096 | 1.171 | 1.279 | 0.797 |
 
-The cell is 0.444 of the loop's area. Up to a few tens of femtofarads it is faster, since the loop takes two gate delays and an inverter where ours takes one stage and an inverter. At 300 fF the output inverter alone sets the delay, and ours is narrower than inv_1 (see Sizes). The specification's kit_delay row therefore fails by 5 to 7 percent at 300 fF at every corner and stands on signoff/pending with those values. A wider output stage needs a second finger and a ninth site, which puts the cell exactly at its 16.33 um2 area goal.
+The cell is 0.444 of the loop's area and takes at most 0.82 of its energy. Its delay misses the specification's 1.0 at every slew and corner. At fast slews the worst point is the 300 fF load, where the output inverter alone sets the delay and ours is narrower than inv_1 (see Sizes). At the slowest slew the worst point moves to a rising arc at 39 fF, where our delay grows with the slew much faster than the loop's, most of all at ff. The kit_delay_ub_c2_1 rows therefore stand on signoff/pending with these values. The energy rows pass at every corner.
+
+The plain-ngspice run in tests/test_kit_bench.py reads the bench's arcs again from its waveforms. It runs at tt and the 2507 ps slew only, with the kit's schematic netlists rather than Magic's extraction of the kit cells, so its ratios are not the table's. Its worst delay ratio at that slew was 1.086, against the table's 1.146. Each of its 40 delay ratios matched the waveform reading within 1 percent and each of ub_c2_1's 20 energy ratios within 2 percent.

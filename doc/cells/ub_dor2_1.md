@@ -86,7 +86,7 @@ The shortest pulse on A or B that sets Z while EN = 1 came out the same on both 
 | ss_1p08V_125C | 150.0 ps | 287.5 ps | 117.5, 742.5 ps | 257.5, 870.0 ps |
 | ff_1p32V_125C | 75.0 ps | 147.5 ps | 62.5, 322.5 ps | 130.0, 377.5 ps |
 
-The width grows with Z's load, because the keeper of N_DYN takes its input from Z and the pulse must last until M7 has lifted Z past the keeper's threshold. So no single min_pulse_width holds at 300 fF and leaves the cell disturbed 30 percent short of it at 1 fF, as signoff's arcs check asks. The study's variant keeper_from_n_dyn, which drives MKP and MKN from an inverter of N_DYN instead, needed 85.0, 82.5 and 80.0 ps at 1, 39 and 300 fF (tt, 18.6 ps) and halved the dips below, for two more transistors. The characteriser takes the pulse with 1 fF on Z, so Liberty's min_pulse_width holds only for light loads. At 300 fF the schematic needed four to six times as long a pulse, and STA does not see that. Moving the keeper to an inverter of N_DYN, as the variant does, is the open question for the cell's next revision.
+The width grows with Z's load, because the keeper of N_DYN takes its input from Z and the pulse must last until M7 has lifted Z past the keeper's threshold. So no single min_pulse_width holds at 300 fF and leaves the cell disturbed 30 percent short of it at 1 fF, as signoff's arcs check asks. The study's variant keeper_from_n_dyn, which drives MKP and MKN from an inverter of N_DYN instead, needed 85.0, 82.5 and 80.0 ps at 1, 39 and 300 fF (tt, 18.6 ps) and halved the dips below, for two more transistors. The characteriser takes the pulse with 1 fF on Z, so Liberty's min_pulse_width holds only for light loads. At 300 fF the schematic needed four to six times as long a pulse, and STA does not see that. The specification's pulse_ub_dor2_1 row now holds the least setting pulse at 300 fF to Liberty's min_pulse_width at the same slew, and the library's rules take N_DYN's keeper from its own inverter of N_DYN, as the variant does. The cell is not redrawn that way yet and the pulse bench is not written, so the row stands on signoff/pending.
 
 All five states that leave Z or N_DYN to a keeper held for 20 ms at every corner, the stalled token entered after the shortest pulse the study confirmed on A. Leakage ranged from 0.389 to 0.615 nW at tt, 1.13 to 2.86 nW at ss and 44.9 to 107 nW at ff, and the stalled token drew 34.3 nA at ff, against 7.1 uA on the stand-in of the second review's case 4. Without MKZ the state EN = 0, A = 1, Z = 1 lost Z after 0.504 us at ff.
 

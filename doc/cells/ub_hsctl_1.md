@@ -17,4 +17,4 @@ In the second review's study (studies/second_review, case 1) a stand-in built fr
 
 - X sets only after LT has risen. The set of X takes LT's pre-driver node inside the cell as a plus input (an asymmetric C-element, as in ub_ac2p_1), so the pulse lasts at least LT's own rise plus one C-element delay. Taking the LT pin itself would make AOUT to AIN depend on the load on LT, which Liberty cannot index.
 - LT has a driver sized for eight GATE pins and their route, not a drive-1 NOR. Its max_capacitance in Liberty is the largest load at which the pulse bench below still passes.
-- A bench on the extracted cell with its dlhq bank measures LT's high width at every corner and at every LT load up to Liberty's max_capacitance. It judges the width against the dlhq's min_pulse_width on GATE at LT's measured slew, taken from the kit's Liberty. The fixed 0.121 ns is that table's entry for an 18.6 ps edge and passes pulses that lose data.
+- A bench on the extracted cell with its dlhq bank measures LT's high width at every corner and at every LT load up to Liberty's max_capacitance. It judges the width against the dlhq's min_pulse_width on GATE at LT's measured slew. The kit's Liberty gives that table only at its typical, slow 125 C and fast -40 C corners, so our characteriser takes it from the kit's spice netlist at every corner of ours, checked once against the kit's slow table. The fixed 0.121 ns is that table's entry for an 18.6 ps edge and passes pulses that lose data.

@@ -107,10 +107,10 @@ The post script fails without printing a figure when a file is missing or cannot
 | ss_1p08V_125C | 2.03 % | 87.20 ps | 25.5 fs | -4618.3 fs | 127 s |
 | ff_1p32V_125C | 7.04 % | 28.05 ps | 27.6 fs | -2392.2 fs | 124 s |
 
-These figures come from `signoff sim signoff/ubod.toml mutex --corner CORNER`, with an --out folder of its own for each corner, on the extracted netlist (build/extracted/ub_mutex2_1.spice). The three corners ran at once, and the CPU time is the user time of the whole command. The same deck at tt alone took 111 s, of which the arrivals took about 48 s, the handovers 13 s, the bisection 47 s and the post script 1 s. Such times moved by 15 percent from run to run with the other jobs on the machine. At every corner the worst overlap was a handover from a 300 fF old grant to a 1 fF new one, and the worst arrival or bisection run stayed below 0.32 percent. The overlaps came out 5 to 15 percent below the schematic's. Tau at tt rose from the schematic's 39 ps to 47 ps, so it now misses the stretch row's 40 ps at tt as well as at ss.
+These figures come from `signoff sim signoff/ubod.toml mutex --corner CORNER`, with an --out folder of its own for each corner, on the extracted netlist (build/extracted/ub_mutex2_1.spice). The three corners ran at once, and the CPU time is the user time of the whole command. The same deck at tt alone took 111 s, of which the arrivals took about 48 s, the handovers 13 s, the bisection 47 s and the post script 1 s. Such times moved by 15 percent from run to run with the other jobs on the machine. At every corner the worst overlap was a handover from a 300 fF old grant to a 1 fF new one, and the worst arrival or bisection run stayed below 0.32 percent. The overlaps came out 5 to 15 percent below the schematic's. Tau at tt rose from the schematic's 39 ps to 47 ps. It therefore misses the specification's mutex_tau_tt_ff row (40 ps) at tt_1p20V_27C, and 87.20 ps misses mutex_tau_ss (65 ps) at ss_1p08V_125C, while ff_1p32V_125C passes. Both rows stand on signoff/pending.
 
 The bench passed at the cold corners as well, run the same way on signoff/ubod_corners.toml. At tt_1p20V_m40C, ss_1p08V_m40C and ff_1p32V_m40C the overlap was 2.02, 0.61 and 4.59 percent, tau 53.0, 208.4 and 27.3 ps, and the balance -2873.1, -4294.6 and -2144.6 fs. ss_1p08V_m40C sets the bisection runs' 9 ns, since its last grant settled at 7.2 ns.
 
-The drawn cell favours R1. With 1 fF on both grants R2 must lead by 2.94 ps at tt, 4.62 ps at ss and 2.39 ps at ff to win, where the schematic balanced within 0.012 fs. "First request wins" therefore holds only for leads beyond those, and at every corner R1 won every arrival in which R2 led by 1 ps or less, with all four pairs of loads. The wiring is the likely cause, since O2 carries more capacitance than O1 (see Layout). A 300 fF grant then costs its own request a further 11 to 28 fs, most with 300 fF on G2, 20.0, 25.5 and 27.6 fs at tt, ss and ff, against 10.9, 15.3 and 11.3 fs with 300 fF on G1. The cell is left as drawn here.
+The drawn cell favours R1. With 1 fF on both grants R2 must lead by 2.94 ps at tt, 4.62 ps at ss and 2.39 ps at ff to win, where the schematic balanced within 0.012 fs. "First request wins" therefore holds only for leads beyond those, and at every corner R1 won every arrival in which R2 led by 1 ps or less, with all four pairs of loads. The wiring is the likely cause, since O2 carries more capacitance than O1 (see Layout). A 300 fF grant then costs its own request a further 11 to 28 fs, most with 300 fF on G2, 20.0, 25.5 and 27.6 fs at tt, ss and ff, against 10.9, 15.3 and 11.3 fs with 300 fF on G1. The specification's mutex_balance row allows 1 ps either way, so the cell misses it at every corner, and the row stands on signoff/pending until the layout is a mirror image about its centre line.
 
 tests/test_mutex_bench.py checks the bench at tt against plain ngspice decks of its own, on the extracted netlist where it exists. A deck of the worst handover alone, on a 1 ps step, measured 2.601 percent with .meas against 2.607 percent from the bench's handovers. A plain bisection of one mutex with 1 fF on each grant, at reltol 1e-7 on a 20 ps step, put the balance at -2940.54 fs, 0.19 fs from the bench's, and the bench's fit over its runs gave a tau of 47.15 ps. Arrivals 30, 100 and 300 fs either side of that balance, averaged over both orders, gave a slope of 47.08 ps.
