@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library went through two reviews before the cells were built, and its changes after the first five cells went through a third. Each row below gives the case that fails, how bad it is, what we changed in the plan, and the test or run that covers it. So far ub_c2_1, ub_ac2p_1, ub_mutex2_1, ub_dc2_1 and ub_dor2_1 are built. Where the part is not built yet the last column says so and names the run that will cover the row. The second review's cases were simulated on stand-in netlists in studies/second_review, and its README gives the decks, corners and figures.
+The library's design went through two reviews before the cells were built, and its changes after the first five cells went through a third. Each row below gives the case that fails, how bad it is, what we changed in the design, and the test or run that covers it. So far ub_c2_1, ub_ac2p_1, ub_mutex2_1, ub_dc2_1 and ub_dor2_1 are built. Where the part is not built yet the last column says so and names the run that will cover the row. The second review's cases were simulated on stand-in netlists in studies/second_review, and its README gives the decks, corners and figures.
 
 First review
 ------------
@@ -13,7 +13,7 @@ First review
    * - Row
      - Failing case
      - Severity
-     - Fix in the plan
+     - Fix in the design
      - Covered by
    * - P1
      - ub_dor2_1 as the paper draws it, long precharge with A = B = 0 at ff 1.32 V 125 C. Z floats and leakage lifts it from 0 to 0.76 V within 1 us.
@@ -79,7 +79,7 @@ First review
 Second review
 -------------
 
-A case holds when the simulation shows the failure it describes against the plan as written.
+A case holds when the simulation shows the failure it describes against the design as written.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ A case holds when the simulation shows the failure it describes against the plan
 Review of the changes
 ---------------------
 
-The rules that the second review's cases led to (doc/cells/ub_hsctl_1.md, ub_mutex2_1.md, ub_dor2_1.md and block/ub_fifo4/README.md) were reviewed in turn, by reading the plan and the change and with short ngspice runs on stand-in netlists at tt, ss and ff. Those stand-in decks were scratch work and are not kept in the repository, so the figures below size nothing. The notes above hold the rules as they now stand.
+The rules that the second review's cases led to (doc/cells/ub_hsctl_1.md, ub_mutex2_1.md, ub_dor2_1.md and block/ub_fifo4/README.md) were reviewed in turn, by reading the design and the change and with short ngspice runs on stand-in netlists at tt, ss and ff. Those stand-in decks were scratch work and are not kept in the repository, so the figures below size nothing. The notes above hold the rules as they now stand.
 
 .. list-table::
    :header-rows: 1

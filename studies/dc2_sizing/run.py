@@ -614,7 +614,7 @@ def report(results):
         lines.append(f"  {state}: {_pause(second)} against {_pause(first)}")
     lost = [state for state in KEPT if state.startswith("z1")
             and fine[state]["pause_s"] is not None and fine[state]["pause_s"] <= FAULT_LOSS_US * 1e-6]
-    lines.append(f"{FAULT} loses Z = 1 within {FAULT_LOSS_US} us at {FINE_CORNER}, as the plan's fault table expects, "
+    lines.append(f"{FAULT} loses Z = 1 within {FAULT_LOSS_US} us at {FINE_CORNER}, as the fault is meant to, "
                  f"in {len(lost)} of the 2 kept Z = 1 states")
     return "\n".join(lines) + "\n"
 

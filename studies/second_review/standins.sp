@@ -21,7 +21,7 @@ xp2 g2 o2 o1 vdd sg13_lv_pmos w=1.12u l=0.13u
 xn2 g2 o2 vss vss sg13_lv_nmos w=0.74u l=0.13u
 .ends
 
-* ub_dor2_1 core from the plan's device table, with the paper's names
+* ub_dor2_1 core from the domino stage's device table, with the paper's names
 * M2 and M5 form the mirror path from N_DYN to VSS.
 * The EN-gated device between M6 and Z and the precharge pull-down of Z are not drawn.
 .subckt dor2_standin a b en z vdd vss

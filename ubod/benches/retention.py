@@ -9,7 +9,7 @@ from .waves import BenchError, parse_number, post_script, read_waves, text_lines
 RUNS_FILE = "retention_runs.txt"
 HEADER = "cell state file"
 
-# The plan's window and threshold: a state holds while Z stays within 10 percent of VDD of the
+# The window and threshold: a state holds while Z stays within 10 percent of VDD of the
 # level it reached 5 ns after the state's last input edge, and no pause counts past 20 ms.
 WINDOW_S = 20e-3
 SETTLE_S = 5e-9

@@ -1,6 +1,6 @@
 # ub_fifo4
 
-The plan's block is a four-stage micropipeline FIFO with 8-bit banks of sg13g2_dlhq_1 and an arbitrated merge of two producers through ub_mutex2_1. Until ub_hsctl_1 exists, the FIFO is built in its interim form from ub_c2_1 and kit gates. The merge is in place, through the drawn ub_mutex2_1. Beside the FIFO runs the self-timed ring, which holds one stage of each cell the block does not use elsewhere, so far ub_ac2p_1, ub_dc2_1 and ub_dor2_1.
+The block is a four-stage micropipeline FIFO with 8-bit banks of sg13g2_dlhq_1 and an arbitrated merge of two producers through ub_mutex2_1. Until ub_hsctl_1 exists, the FIFO is built in its interim form from ub_c2_1 and kit gates. The merge is in place, through the drawn ub_mutex2_1. Beside the FIFO runs the self-timed ring, which holds one stage of each cell the block does not use elsewhere, so far ub_ac2p_1, ub_dc2_1 and ub_dor2_1.
 
 ## Interim design
 

@@ -27,9 +27,9 @@ With A and B both high the set stack discharges N_DYN through M4, M7 turns on an
 
 The keeper is a full weak inverter from Z, so MKP and MKN with M6 and M7 form the inverter pair that holds N_DYN in either state. MKP holds N_DYN high while Z is low, and MKN holds it low while Z is high. Taking the keeper's input from Z saves the two transistors of a separate inverter.
 
-We read the mirror path from Circuit Analysis. M5 is an "additional evaluation transistor" whose stacking effect lowers the gate-source voltage of the device above it, and the speed lost to "stacking effect in mirror current path" is won back "by widening the M2". So M5 sits between the mirror device and ground, and M2 is the mirror device on N_DYN's side. The text calls the device above M5 M3 in one sentence and M2 in the next, and we take both as the one mirror device, as the plan does. Its gate is N_FOOT, as the plan draws it, so that the voltage drop across the foot turns it on. M5's gate is B instead of the clock. The set stack conducts only with B high, and Z falls only with B low, so M5 leaves the mirror path free during a set and cuts it during a reset, while M6 lifts N_FOOT as it discharges the load.
+We read the mirror path from Circuit Analysis. M5 is an "additional evaluation transistor" whose stacking effect lowers the gate-source voltage of the device above it, and the speed lost to "stacking effect in mirror current path" is won back "by widening the M2". So M5 sits between the mirror device and ground, and M2 is the mirror device on N_DYN's side. The text calls the device above M5 M3 in one sentence and M2 in the next, and we take both as the one mirror device. Its gate is N_FOOT, so that the voltage drop across the foot turns it on. M5's gate is B instead of the clock. The set stack conducts only with B high, and Z falls only with B low, so M5 leaves the mirror path free during a set and cuts it during a reset, while M6 lifts N_FOOT as it discharges the load.
 
-The plan's fault dc2_keeper_deleted is to remove MKP and MKN, and the study plants the same edit on the schematic.
+The fault dc2_keeper_deleted removes MKP and MKN, and the study plants the same edit on the schematic.
 
 ## Sizes
 
@@ -71,19 +71,19 @@ The second fingers of M4 and M6 are the only devices beyond the eleven the topol
 
 M4 buys 21 to 26 mV of glitch height in the Z = 0 states, the stacking effect of Circuit Analysis, and 5 to 16 mV in the Z = 1 states. It costs 51 ps on Z's fall at tt, since Z falls through M6 and M4 in series, and Z's low level then rides on N_FOOT, which moved Z by up to 7.2 mV while it held at tt, against 1.5 mV without M4. The noise row asks for 0.30 V, so the gain matters little here.
 
-M5 buys leakage. In the two states with B low and N_DYN high it stacks under M2 and saves 4.8 to 4.9 nW at ff, about 9 percent. It changes no delay and no glitch height. The mirror path as a whole buys no speed, because N_FOOT never rose above 198 mV in the walk (at ff, while Z fell), well below M2's threshold. Without M2 and M5 the cell is 5 to 13 ps faster and leaks less, and it survives glitches 10 to 21 mV lower. We keep both as the plan draws them. Dropping them would save two transistors.
+M5 buys leakage. In the two states with B low and N_DYN high it stacks under M2 and saves 4.8 to 4.9 nW at ff, about 9 percent. It changes no delay and no glitch height. The mirror path as a whole buys no speed, because N_FOOT never rose above 198 mV in the walk (at ff, while Z fell), well below M2's threshold. Without M2 and M5 the cell is 5 to 13 ps faster and leaks less, and it survives glitches 10 to 21 mV lower. We keep both as the paper draws them. Dropping them would save two transistors.
 
 ## Retention
 
 The same run entered each of the six stable states through an input sequence and held it for 20 ms. The healthy cell held Z in every state at every corner. Leakage ranged from 0.29 to 0.42 nW at tt, 0.57 to 1.53 nW at ss and 22.3 to 57.8 nW at ff.
 
-With the keeper deleted, the two states with Z = 1 and one input low lose Z, because nothing holds N_DYN low against the precharge pair's leakage. At ff_1p32V_125C Z moved by 10 percent of VDD after 0.424 us (A high, B low) and 0.361 us (A low, B high), and then fell to 0. So the fault loses Z = 1 within 1 us, as the plan's fault table expects, far short of the retention row's 10 ms. At tt it took 106 to 118 us and at ss 8.8 to 12.0 us. The two states with Z = 0 and one input high held for the whole 20 ms at every corner without the keeper.
+With the keeper deleted, the two states with Z = 1 and one input low lose Z, because nothing holds N_DYN low against the precharge pair's leakage. At ff_1p32V_125C Z moved by 10 percent of VDD after 0.424 us (A high, B low) and 0.361 us (A low, B high), and then fell to 0. So the fault loses Z = 1 within 1 us, far short of the retention row's 10 ms. At tt it took 106 to 118 us and at ss 8.8 to 12.0 us. The two states with Z = 0 and one input high held for the whole 20 ms at every corner without the keeper.
 
 ## Layout
 
 ubod/cells/ub_dc2_1.py draws the cell 12 sites wide, 5.76 by 3.78 um or 21.77 um², in Metal1 only. One NMOS diffusion runs from the left MKN, M5, M2, MA, MB, M4A, M4B, M6A, M6B, so N_FOOT sits on three contact columns that Metal1 joins along the row, and M2's gate takes N_FOOT over the lowest track. Above it MKP sits over MKN, the precharge pair over the set stack and M7 over M6B. N_DYN leaves the NMOS row at the left end beside the keeper and runs back along the PMOS row to the poly bar that joins M6's and M7's gates, which leaves the three tracks between the rows to N_FOOT, A and B. M4's gates share a poly bar tied to VDD over the empty part of the PMOS row.
 
-Each keeper gate is drawn as long as its L, 1.00 um under MKN and 0.50 um under MKP, and the contacted pitch beside it grows to match. The NMOS row sets the width. It needs at least 5.48 um of Activ, 11 sites leave only 5.06 um inside the side margins, and the 0.06 um to spare lies between the keeper and M5. The keeper holds the two leftmost gate columns and everything else is placed from the right side, so the plan's fault dc2_keeper_deleted can take out MKN, MKP and the lines that draw them without moving any other shape. The riser of N_DYN stays where it is without them.
+Each keeper gate is drawn as long as its L, 1.00 um under MKN and 0.50 um under MKP, and the contacted pitch beside it grows to match. The NMOS row sets the width. It needs at least 5.48 um of Activ, 11 sites leave only 5.06 um inside the side margins, and the 0.06 um to spare lies between the keeper and M5. The keeper holds the two leftmost gate columns and everything else is placed from the right side, so the fault dc2_keeper_deleted can take out MKN, MKP and the lines that draw them without moving any other shape. The riser of N_DYN stays where it is without them.
 
 | Port | Metal1 | Room for a router's Via1 pad |
 |---|---|---|

@@ -11,7 +11,7 @@ Precharged OR2 for PCHB pipelines, built on the noise-tolerant domino stage of "
 
 ## Circuit
 
-The cell has 22 transistors (cells/ub_dor2_1/ub_dor2_1.cdl), against the plan's guess of about 20. Devices carry the paper's names where the paper has one.
+The cell has 22 transistors (cells/ub_dor2_1/ub_dor2_1.cdl), against a first guess of about 20. Devices carry the paper's names where the paper has one.
 
 | Device | Paper's part | Gate | Between | Role |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ In precharge M1 charges N_DYN, M7 turns off and M4 lets N_FOOT float. MEN cuts M
 
 Z is the NAND of N_DYN and Z_B, with M7 and MKZ as its pull-ups. MCD shares its gate with M7, so in evaluation the clear lets go of Z just as M7 turns on, and the two never fight. Z only ever falls through MCZ, whose gate is MKZ's, so nothing overwrites Z against MKZ, and MKZ need not be weak. The weak part of the output keeper is MZBN, which the clear stack overpowers.
 
-We read the mirror path as in ub_dc2_1 (doc/cells/ub_dc2_1.md), with M2 on N_DYN's side and M5 under it, and M5 takes EN as in the plan's device table. When EN rises with an input already high (the first review's L1b), N_FOOT still sits near VDD less a threshold from the precharge, M2 is fully on, and the mirror path pulls N_DYN down beside the PDN.
+We read the mirror path as in ub_dc2_1 (doc/cells/ub_dc2_1.md), with M2 on N_DYN's side and M5 under it, and M5 takes EN. When EN rises with an input already high (the first review's L1b), N_FOOT still sits near VDD less a threshold from the precharge, M2 is fully on, and the mirror path pulls N_DYN down beside the PDN.
 
 ## Sizes
 
@@ -98,7 +98,7 @@ In a PCHB ring EN comes from the next stage. When stage i has evaluated (Z = 1) 
 
 In the second review's study (studies/second_review, case 4) a stand-in held at ff 1.32 V 125 C lifted N_DYN to 0.44 V within 1 us, but Z moved by only 1.6 percent of VDD in 20 ms. The token held, at the cost of 7.1 uA of supply current through M6 and M7, against 0.03 uA with N_DYN held low.
 
-- A and B may fall while EN = 1, with Z holding. The function already gives this. We judge the cell without the plan's precharge = "!EN", so the logic check explores every move. The review of this change found that the key would drop no move of this statetable, since none returns Z to its precharged level in evaluation, so leaving it off costs nothing.
+- A and B may fall while EN = 1, with Z holding. The function already gives this. We judge the cell without signoff's precharge = "!EN" key, so the logic check explores every move. The review of this change found that the key would drop no move of this statetable, since none returns Z to its precharged level in evaluation, so leaving it off costs nothing.
 - Falls in evaluation need a timing rule instead. A short pulse on A can leave N_DYN partly discharged with nothing to restore it, and Z then sits between the rails for tens of nanoseconds before it settles. Liberty therefore carries a min_pulse_width on A and B while EN = 1, which signoff's arcs check simulates.
 - N_DYN has a full keeper pair during evaluation, as in ub_dc2_1, and not only the PMOS that Z controls.
 - EN = 1, A = B = 0, Z = 1 is a named state of the retention and noise benches and of Liberty's leakage states. The retention bench enters it after the shortest legal pulse on A, and the noise bench by A falling after a start with A high.

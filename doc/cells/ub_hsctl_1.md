@@ -1,6 +1,6 @@
 # ub_hsctl_1
 
-Four-phase latch controller for one micropipeline stage. Not built yet. This note holds the rules the cell must meet when it is built, beyond the plan's function X = C(RIN, !Y), Y = C(X, !AOUT), AIN = X, ROUT = Y, LT = !(X + Y), all cleared by RESET_B = 0.
+Four-phase latch controller for one micropipeline stage. Not built yet. This note holds the rules the cell must meet when it is built, beyond its function X = C(RIN, !Y), Y = C(X, !AOUT), AIN = X, ROUT = Y, LT = !(X + Y), all cleared by RESET_B = 0.
 
 | Port | Direction | Function |
 |---|---|---|

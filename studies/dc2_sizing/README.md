@@ -49,7 +49,7 @@ The healthy cell held Z in all six states for the whole 20 ms at every corner.
 | ss_1p08V_125C | 1.36 nW | 1.43 nW | 1.53 nW | 0.571 nW | 0.933 nW | 0.796 nW |
 | ff_1p32V_125C | 48.6 nW | 52.4 nW | 57.8 nW | 22.3 nW | 34.4 nW | 37.1 nW |
 
-The keeper-deleted copy loses both kept Z = 1 states and keeps both kept Z = 0 states, as the plan's fault table expects. With Z high and one input low, N_DYN is held by nothing, and the precharge pair's leakage, with one of its two PMOS on, lifts N_DYN until the buffer turns. Z then falls all the way to 0. With Z low, N_DYN floats high against the set stack with one device off and the mirror path, and it stays high enough in 20 ms at every corner.
+The keeper-deleted copy loses both kept Z = 1 states and keeps both kept Z = 0 states, as the fault is meant to. With Z high and one input low, N_DYN is held by nothing, and the precharge pair's leakage, with one of its two PMOS on, lifts N_DYN until the buffer turns. Z then falls all the way to 0. With Z low, N_DYN floats high against the set stack with one device off and the mirror path, and it stays high enough in 20 ms at every corner.
 
 | Corner | z1_a1_b0 | z1_a0_b1 | z0_a1_b0, z0_a0_b1 |
 |---|---|---|---|

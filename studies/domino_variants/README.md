@@ -1,6 +1,6 @@
 # Domino variants: the paper's OR2 stages next to ub_dor2_1
 
-The decks in this folder run ub_dor2_1's schematic (cells/ub_dor2_1/ub_dor2_1.cdl) and the three OR2 variants of ubod/benches/domino.py at the two hot corners of the plan's domino bench. They measure each stage's leakage in the evaluation wait state, the highest glitch on A it survives, and its delay from A to Z. The figures and what they mean are in doc/studies/domino_variants.md. Nothing here is a sign-off figure, since the domino bench will measure the extracted ub_dor2_1.
+The decks in this folder run ub_dor2_1's schematic (cells/ub_dor2_1/ub_dor2_1.cdl) and the three OR2 variants of ubod/benches/domino.py at the two hot corners of the domino bench. They measure each stage's leakage in the evaluation wait state, the highest glitch on A it survives, and its delay from A to Z. The figures and what they mean are in doc/studies/domino_variants.md. Nothing here is a sign-off figure, since the domino bench will measure the extracted ub_dor2_1.
 
 ## Running the decks
 

@@ -1,6 +1,6 @@
 # Mutex sizing: ub_mutex2_1 on its schematic
 
-We sized ub_mutex2_1 with the decks in this folder, run on its schematic (cells/ub_mutex2_1/ub_mutex2_1.cdl) at the three CI corners. The study measures how far the grants overlap at arrivals and handovers with every load pair, whether the first request wins, the decision offset that unequal loads leave, the resolution time constant tau, and the largest grant load at which the specification's overlap row still holds. It also runs the two planted faults of the plan on the schematic. The circuit and the reasons for its sizes are in doc/cells/ub_mutex2_1.md. Nothing here is a sign-off figure, since the mutex bench will measure the same on the extracted netlist once the cell is drawn.
+We sized ub_mutex2_1 with the decks in this folder, run on its schematic (cells/ub_mutex2_1/ub_mutex2_1.cdl) at the three CI corners. The study measures how far the grants overlap at arrivals and handovers with every load pair, whether the first request wins, the decision offset that unequal loads leave, the resolution time constant tau, and the largest grant load at which the specification's overlap row still holds. It also runs the mutex's two planted faults on the schematic. The circuit and the reasons for its sizes are in doc/cells/ub_mutex2_1.md. Nothing here is a sign-off figure, since the mutex bench will measure the same on the extracted netlist once the cell is drawn.
 
 ## Running the decks
 

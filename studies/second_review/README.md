@@ -1,6 +1,6 @@
 # Second design review: the four cases in simulation
 
-The second review of the plan raised four cases about cells that are not built yet. For each one we ran the shortest simulation that shows it, on hand-written netlists with the kit's lv models, and we say whether the case holds against the plan as written. Nothing here changes a cell. The project's table of the review, with the fix we take for each case, is in doc/design_review.rst.
+The second review of the design raised four cases about cells that are not built yet. For each one we ran the shortest simulation that shows it, on hand-written netlists with the kit's lv models, and we say whether the case holds against the design as written. Nothing here changes a cell. The project's table of the review, with the fix we take for each case, is in doc/design_review.rst.
 
 ## Running the decks
 
@@ -22,10 +22,10 @@ Only ub_c2_1 has a schematic so far. run.py converts cells/ub_c2_1/ub_c2_1.cdl f
 |---|---|
 | ub_hsctl_1 | two ub_c2_1 from their CDL, sg13g2_inv_1 for !Y and !AOUT, sg13g2_nor2_1 for LT = !(X + Y) with X on A and Y on B, no RESET_B |
 | ub_mutex2_1 | two sg13g2_nand2_1 cross-coupled into O1 and O2, and per grant an inverter of its own NAND output (PMOS 1.12 um, NMOS 0.74 um) whose PMOS source is the other NAND output |
-| ub_dor2_1 | the plan's device table at the sizes of the plan's first probe, 0.5 um devices, M7 0.8 um and M2 widened to 1.0 um, with weak keepers of 0.15/0.5 um |
+| ub_dor2_1 | the domino stage's device table at the sizes of the first probe, 0.5 um devices, M7 0.8 um and M2 widened to 1.0 um, with weak keepers of 0.15/0.5 um |
 | routed wire | 2.07 ohm and 0.173 fF per um, the signal wire RC of ORFS's ihp-sg13g2 platform, one pi section per route |
 
-In ub_dor2_1 the mirror path runs from N_DYN through M2 (gate N_FOOT) and M5 (gate EN) to VSS. The plan leaves the EN-gated device between M6 and Z and the precharge pull-down of Z to the designers, so the stand-in has neither. In the stalled state of case 4 the first would be on and the second off.
+In ub_dor2_1 the mirror path runs from N_DYN through M2 (gate N_FOOT) and M5 (gate EN) to VSS. The design leaves the EN-gated device between M6 and Z and the precharge pull-down of Z to the designers, so the stand-in has neither. In the stalled state of case 4 the first would be on and the second off.
 
 ## Case 1: the latch-open pulse of ub_hsctl_1
 
@@ -42,9 +42,9 @@ Deck case1_lt_pulse.sp, at ss_1p08V_125C and tt_1p20V_27C. Token 1 fills the sta
 | tt, gate8_wire | 211 ps | 0.443 V | never crosses | 417 ps | 697 ps | lost |
 | tt, lump300f | 211 ps | 0.058 V | never crosses | 2534 ps | 4181 ps | lost |
 
-The required width is the kit Liberty's min_pulse_width on GATE at the measured slew, by linear interpolation (past 2.5 ns the table's last segment is extended). The plan's 0.121 ns is that table's first entry, for an 18.6 ps edge. In every run the latch still follows D once LT rises fully, so the item is lost to the short pulse and not to the bench.
+The required width is the kit Liberty's min_pulse_width on GATE at the measured slew, by linear interpolation (past 2.5 ns the table's last segment is extended). The 0.121 ns that the design first named is that table's first entry, for an 18.6 ps edge. In every run the latch still follows D once LT rises fully, so the item is lost to the short pulse and not to the bench.
 
-Verdict: holds, and the plan as written fails it. The new item is lost at every load and both corners, even with the bare eight-pin bank. At ss with the bare bank the pulse is 147 ps wide at half supply, so a check against the fixed 0.121 ns would pass it although the latch never opens. The rise of a drive-1 NOR through its series PMOS is slower than the 210 to 335 ps that X takes to follow Y.
+Verdict: holds, and the design as written fails it. The new item is lost at every load and both corners, even with the bare eight-pin bank. At ss with the bare bank the pulse is 147 ps wide at half supply, so a check against the fixed 0.121 ns would pass it although the latch never opens. The rise of a drive-1 NOR through its series PMOS is slower than the 210 to 335 ps that X takes to follow Y.
 
 ## Case 2: request against data in an empty FIFO
 
@@ -62,7 +62,7 @@ Verdict: does not hold. With our C-element a stage's request takes about twice a
 
 ## Case 3: mutex handover with unequal grant loads
 
-R1 falls while R2 waits, so G2 rises while G1 still discharges its load. The worst pair is a heavy old grant and a light new one, which the plan's bench, with equal loads of 1 fF and of the largest Liberty load, does not run.
+R1 falls while R2 waits, so G2 rises while G1 still discharges its load. The worst pair is a heavy old grant and a light new one, which the bench as first designed, with equal loads of 1 fF and of the largest Liberty load, does not run.
 
 Deck case3_mutex_handover.sp, at ss_1p08V_125C and tt_1p20V_27C. R1 rises at 0.2 ns and R2 at 1 ns, and R1 falls at 10 ns, once G1 has settled even at 300 fF. The overlap is the peak of min(G1, G2) after R1 falls, in percent of the supply. The specification's limit (the mutex_overlap row) is 10 percent.
 
