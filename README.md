@@ -88,17 +88,17 @@ At the cold corners `signoff sim signoff/ubod_corners.toml noise --corner CORNER
 
 ## CI time
 
-.ci/run installs, builds, characterises, tests and signs off, and prints signoff/pending. The budget is 60 minutes on 2 cores. The times below are from the run of .ci/run on a fresh clone of commit 047c3cc, held to 2 cores with taskset and started with an empty HOME, while the machine's other cores were idle. The install stage found the Python packages already installed.
+.ci/run installs, builds, characterises, tests and signs off, and prints signoff/pending. The budget is 60 minutes on 2 cores. The times below are from the run of .ci/run on a fresh clone of commit e08db3f, held to 2 cores with taskset and started with an empty HOME, while the machine's other cores were idle. The install stage found the Python packages already installed.
 
 | Stage | Budget on 2 cores | Latest CI run |
 |---|---|---|
-| install | 3 min | 11 s |
+| install | 3 min | 6 s |
 | layout, LEF and extraction (five cells) | 2 min for ten cells | 4 s |
-| characterisation (five cells at three corners, with their extraction run again) | 15 min for ten cells | 387 s |
-| unit tests and the FIFO in Icarus | | 144 s |
-| block place and route (ub_fifo4, 84 cells) | 8 min | 113 s |
-| signoff (five cells, the kit, mutex, retention, PCHB, noise and domino benches, the routed block and eight faults) | 26 min with benches and faults | 906 s |
+| characterisation (five cells at three corners, with their extraction run again) | 15 min for ten cells | 411 s |
+| unit tests and the FIFO in Icarus | | 172 s |
+| block place and route (ub_fifo4, 84 cells) | 8 min | 135 s |
+| signoff (five cells, the kit, mutex, retention, PCHB, noise and domino benches, the routed block and eight faults) | 26 min with benches and faults | 910 s |
 
-The whole run took 26 minutes. Within signoff the spec rows took 568 s and the faults 336 s, and the checks overlap. The run on the commit before, d467446, took 47 minutes, with signoff at 1961 s and its spec rows alone at 1555 s. Its noise bench ran all 102 cases through all nine runs, about 9.5 minutes of one core a corner. Letting a case that survives the full supply leave the netlist, and the KLU solver, brought that to 1.8 to 3.5 minutes with the same figures at all six corners.
+The whole run took 27 minutes. Within signoff the spec rows took 645 s and the faults 263 s, and the checks overlap. The kit bench now runs the whole Liberty index, and its run took 83 to 104 s a corner, most of it ngspice on one core. The unit tests grew by 28 s, mostly the kit bench's second reading at one slew.
 
 ub_c2_1 takes 140 timed runs a corner (4 arcs at 25 grid points and 8 input moves at 5 slews), about 0.16 s each, so its three corners cost about 70 s of one core. ub_ac2p_1 takes 130 runs on 8 transistors and costs a little less. If every cell cost what ub_c2_1 does, ten cells would take about 6 minutes on 2 cores. The cells still to come have more arcs and more transistors, though. Counting each cell's runs from its function and weighting them by transistor count gives about 35 times ub_c2_1's work, or about 20 minutes on 2 cores, which is over the 15 minutes budgeted. The three-input cells, ub_dor2_1 and ub_hsctl_1 make up most of it. ub_mutex2_1 turned out to cost about 55 s of one core a corner and ub_dc2_1 about 20 s, both timed alone on this machine.
