@@ -99,6 +99,6 @@ At the cold corners `signoff sim signoff/ubod_corners.toml noise --corner CORNER
 | block place and route (ub_fifo4, 84 cells) | 8 min | 135 s |
 | signoff (five cells, the kit, mutex, retention, PCHB, noise and domino benches, the routed block and eight faults) | 26 min with benches and faults | 910 s |
 
-The whole run took 27 minutes. Within signoff the spec rows took 645 s and the faults 263 s, and the checks overlap. The kit bench now runs the whole Liberty index, and its run took 83 to 104 s a corner, most of it ngspice on one core. The unit tests grew by 28 s, mostly the kit bench's second reading at one slew.
+The whole run took 27 minutes. Within signoff the spec rows took 645 s and the faults 263 s, and the checks overlap. The kit bench now runs the whole Liberty index, and its run took 83 to 104 s a corner, most of it ngspice on one core. The unit tests took 28 s longer than in the run on 047c3cc.
 
 ub_c2_1 takes 140 timed runs a corner (4 arcs at 25 grid points and 8 input moves at 5 slews), about 0.16 s each, so its three corners cost about 70 s of one core. ub_ac2p_1 takes 130 runs on 8 transistors and costs a little less. If every cell cost what ub_c2_1 does, ten cells would take about 6 minutes on 2 cores. The cells still to come have more arcs and more transistors, though. Counting each cell's runs from its function and weighting them by transistor count gives about 35 times ub_c2_1's work, or about 20 minutes on 2 cores, which is over the 15 minutes budgeted. The three-input cells, ub_dor2_1 and ub_hsctl_1 make up most of it. ub_mutex2_1 turned out to cost about 55 s of one core a corner and ub_dc2_1 about 20 s, both timed alone on this machine.
