@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from ubod.benches import kit
+from ubod.characterise import decks
 
 from plain_ngspice import EXTRACTED, MODELS, kit_root, start_up
 
@@ -17,8 +18,9 @@ CASES = ROOT / "tests/cases/kit"
 BENCH = ROOT / "benches/kit.sp"
 AC2P_EXTRACTED = ROOT / "build/extracted/ub_ac2p_1.spice"
 
+# the deck's names for the loads of the Liberty index
 LOADS = ("load1", "load39", "load108", "load180", "load300")
-FARADS = {"load1": 1e-15, "load39": 39e-15, "load108": 108e-15, "load180": 180e-15, "load300": 300e-15}
+FARADS = dict(zip(LOADS, decks.LOADS))
 DUTS = ("ours", "kit")
 CELLS = ("ub_c2_1", "ub_ac2p_1")
 
@@ -116,6 +118,11 @@ def test_slew_just_inside_the_match_counts():
 def test_slew_just_past_the_match_fails():
     with pytest.raises(kit.BenchError, match="slew 1.74019e-10, which is not on the Liberty index"):
         compared("slew_just_off.txt", "ub_c2_1")
+
+
+def test_load_just_past_the_match_fails():
+    with pytest.raises(kit.BenchError, match="load 1.7998e-13, which is not on the Liberty index"):
+        compared("load_just_off.txt", "ub_c2_1")
 
 
 # Inputs that must fail
@@ -226,7 +233,7 @@ INPUT_EDGES = {
 
 # The second reading runs the bench at its slowest slew only, where the worst delay ratios
 # lay at tt, and takes the slot timing from benches/kit.sp.
-SLEW = 2507.4e-12
+SLEW = decks.SLEWS[-1]
 LEAD = 1e-9
 SLOT = SLEW / 0.6 + 6e-9
 ARC_ORDER = ("a_rise", "a_fall", "b_rise", "b_fall")

@@ -6,16 +6,13 @@ otherwise, and main() says what each file holds.
 """
 from pathlib import Path
 
+from ubod.benches.kit import CELLS, HEADER
+from ubod.characterise.decks import LOADS, SLEWS
+
 HERE = Path(__file__).resolve().parent
 
 VDD = 1.2
-HEADER = "cell dut arc slew_s load_f delay_s supply_j leakage_w window_s z_start_v z_end_v"
-SLEWS = (18.6e-12, 174e-12, 640.8e-12, 1263e-12, 2507.4e-12)
-LOADS = (1e-15, 39e-15, 108e-15, 180e-15, 300e-15)
-ARCS = {
-    "ub_c2_1": ("a_rise", "a_fall", "b_rise", "b_fall"),
-    "ub_ac2p_1": ("a_rise", "a_fall_p0", "p_rise", "a_fall_p1"),
-}
+ARCS = {name: cell.arcs for name, cell in CELLS.items()}
 FIRST, LAST = (SLEWS[0], LOADS[0]), (SLEWS[-1], LOADS[-1])
 
 LEAKAGE = 1e-9
@@ -93,6 +90,14 @@ def main():
         return edit
     write("slew_just_on.txt", lines(["ub_c2_1"], edit=slew_moved(1 + 0.9e-4)))
     write("slew_just_off.txt", lines(["ub_c2_1"], edit=slew_moved(1 + 1.1e-4)))
+
+    # a load just outside the match, below its index point
+    def load_moved(found):
+        target = f"ub_c2_1 kit b_rise {SLEWS[3]:g} {LOADS[3]:g} "
+        index = next(number for number, line in enumerate(found) if line.startswith(target))
+        found[index] = found[index].replace(f" {LOADS[3]:g} ", f" {LOADS[3] * (1 - 1.1e-4):.8g} ", 1)
+        return found
+    write("load_just_off.txt", lines(["ub_c2_1"], edit=load_moved))
 
     # inputs that must fail
     write("missing_point.txt", lines(["ub_c2_1"], drop=("ub_c2_1", "kit", "b_fall", *LAST)))
