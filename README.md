@@ -44,7 +44,11 @@ Each cell is drawn by the package ubod with klayout.db from one rule table, ubod
 
 `python3 -m ubod.characterise liberty CELL... --corners ... --out build/lib` runs ngspice on the netlists that `signoff extract` writes, with the kit's models for each corner. For each cell and corner one deck holds every timed run, one after another with the sources and the load altered between them, and a second deck holds the leakage states. A pool of one worker a core runs the decks, each ngspice on one thread in its own folder under build/char. Inputs are straight ramps whose 20 to 80 percent part is the slew, delays are taken at 50 percent, and the index is 5 slews (18.6 to 2507 ps) by 5 loads (1 to 300 fF) from the kit's own grid. A missing netlist, an ngspice complaint, a missing or unreadable measure or an output that has not settled stops the run, and no Liberty is written. `python3 -m ubod.characterise verilog` then writes each cell's model with specify delays from the typical Liberty.
 
-The benches in benches/ are ngspice decks that signoff runs on the extracted netlists at every corner. The kit bench compares ub_c2_1 and ub_ac2p_1 with the kit-cell loops they replace, which tests/cases/kit/ builds from kit cells. It runs every arc at all 25 points of the Liberty index, one run for each slew with a copy of each cell and loop at each load, and the worst point sets each delay and energy ratio. The reader fails when any arc is missing at any point of the index. doc/cells/ub_c2_1.md and ub_ac2p_1.md give its figures. The mutex bench runs ub_mutex2_1's arrivals, handovers and a search for its balance point, and gives the grant overlap and the resolution time constant. The retention bench holds ub_dc2_1 and ub_dor2_1 in each state that leaves a node kept, for up to 20 ms, and gives the shortest pause before Z moves by 10 percent of VDD. The PCHB ring bench runs three dual-rail stages of ub_dor2_1 with one token and counts its handshake cycles. The noise and domino benches are described below.
+The benches in benches/ are ngspice decks that signoff runs on the extracted netlists at every corner. The kit bench compares ub_c2_1 and ub_ac2p_1 with the kit-cell loops they replace, which tests/cases/kit/ builds from kit cells. It runs every arc at all 25 points of the Liberty index, one run for each slew with a copy of each cell and loop at each load, and the worst point sets each delay and energy ratio. The reader fails when any arc is missing at any point of the index. doc/cells/ub_c2_1.md and ub_ac2p_1.md give its figures. The mutex bench runs ub_mutex2_1's arrivals, handovers and a search for its balance point, and gives the grant overlap and the resolution time constant.
+
+The grant-loads bench runs ub_mutex2_1 through all eight arcs with unequal loads on its grants, 1 and 300 fF both ways round and ub_fifo4's own 5 and 40 fF, at the first and last slew of the index. At a handover the new grant rises only as the old one falls, so its delay depends on the old grant's load, which the characteriser sets equal to the new one's. The reader compares every delay with the committed Liberty's at the output's own load, and its figure, for our stretch row mutex_grant_loads, is how far the worst arc lies past 5 percent or 2 ps of the cell's delay, in percent of that delay. `signoff sim signoff/ubod.toml grant_loads --corner CORNER`, with signoff/ubod_corners.toml at the cold corners, gave 37.4 to 40.0 percent at the six corners, each time from the handover to a 1 fF G1 from a 300 fF G2 at 18.6 ps.
+
+The retention bench holds ub_dc2_1 and ub_dor2_1 in each state that leaves a node kept, for up to 20 ms, and gives the shortest pause before Z moves by 10 percent of VDD. The PCHB ring bench runs three dual-rail stages of ub_dor2_1 with one token and counts its handshake cycles. The noise and domino benches are described below.
 
 The noise bench holds every built cell, and the two kit-cell loops for comparison, in every state that single input moves reach, and glitches each input in turn away from its level with a triangle of 300 ps base. Every output carries 1 fF, the lightest Liberty load, where a cell follows a glitch most readily. All 102 cases sit in one netlist, each with its own bracket. Every case first takes a glitch of the full supply, and a case that survives it is done and leaves the netlist. The others run eight halvings of their bracket, to VDD/256. A height passes when every output stays within 10 percent of VDD of its rail, on either side, until 5 ns after the glitch. The reader judges each run again from the waveforms and replays the bisection. It fails when the deck ran another height or another number of runs than the replay gives, when a case never reached its state, or when a glitch fell short of its height, and it prints the worst case of each cell with its state and input. The domino bench runs the paper's three plain OR2 stages next to ub_dor2_1 with the same search, and doc/studies/domino_variants.md gives its results. Both decks are written by their modules in ubod/benches (`python3 -m ubod.benches.noise --deck benches/noise.sp`), and a test holds each committed deck to its generator.
 
