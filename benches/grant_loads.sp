@@ -16,9 +16,8 @@
 .param ramp = {slew/0.6}
 
 * One request edge a slot from lead on, and 8 ns from the end of each ramp to the next edge. On
-* the drawn cell the latest grant reached 90 percent of VDD 4.1 ns after its ramp, in the
-* handover to a 300 fF G1 at ss_1p08V_125C, and a redesigned cell may take up to about 3.5 ns
-* for a handover's delay alone at ss_1p08V_m40C.
+* the extracted cell the latest grant reached 90 percent of VDD 4.9 ns after its ramp, in the
+* handover to a 300 fF G1 at ss_1p08V_125C.
 .param lead = 1n
 .param slot = {ramp+8n}
 

@@ -7,9 +7,9 @@
 * Every request edge takes 50 ps. In an arrival both requests rise from 0.2 ns, the later one
 * by the pair's lead. In a handover the old request rises at 0.2 ns and the waiting one at
 * 0.6 ns, and the old one falls at 5 ns. Each run lasts until every grant has settled. On the
-* extracted cell the last grant reached 90 percent of VDD at 4.3 ns in an arrival and 9.8 ns in
-* a handover at ss_1p08V_125C. A bisection run comes closer to the balance, and its last grant
-* did so at 7.2 ns at ss_1p08V_m40C, one of the cold corners.
+* extracted cell the last grant reached 90 percent of VDD at 4.3 ns in an arrival and 10.0 ns
+* in a handover at ss_1p08V_125C. A bisection run comes closer to the balance, and its last grant
+* did so at 6.9 ns at ss_1p08V_m40C, one of the cold corners.
 .param edge = 50p
 .param up1 = 0.2n
 .param up2 = 0.2n

@@ -34,7 +34,7 @@ First review
      - ub_dor2_1 in a PCHB pipeline holds Z through precharge, while the enable waits for Z to go neutral, so the first token deadlocks.
      - high
      - Z falls in precharge once A and B are both low, Z' = EN (Z + A + B) + !EN Z (A + B).
-     - The PCHB ring bench (benches/pchb.sp), three stages of two ub_dor2_1 each with one token, completed 26, 17 and 38 cycles at tt, ss and ff on the extracted cells, and the pchb_cycles row passes. ub_dor2_1 also runs as the fourth stage of the block's self-timed ring, where it gives its token back in precharge once A has fallen. make icarus counted 5,602 ring cycles, and signoff's routed check finds the cell in the routed block (uses/ub_dor2_1).
+     - The PCHB ring bench (benches/pchb.sp), three stages of two ub_dor2_1 each with one token, completed 26, 17 and 38 cycles at tt, ss and ff on the extracted cells, and the pchb_cycles row passes. ub_dor2_1 also runs as the fourth stage of the block's self-timed ring, where it gives its token back in precharge once A has fallen. make icarus counted 5,624 ring cycles, and signoff's routed check finds the cell in the routed block (uses/ub_dor2_1).
    * - L1b
      - ub_dor2_1 with EN rising while A is still high. Z dips to 0.87 V at ss 1.08 V 125 C.
      - medium
@@ -49,7 +49,7 @@ First review
      - mutex_filter_cut leaves G1 low for good, so the overlap row it names never fails.
      - high
      - The cut must fail the logic check. A second fault, mutex_filter_bypassed, moves both filter sources to VDD and must fail the overlap row.
-     - tests/faults/mutex_filter_cut.patch and mutex_filter_bypassed.patch each change cells/ub_mutex2_1/ub_mutex2_1.cdl and ubod/cells/ub_mutex2_1.py together, and their build (``make gds lef extract``) redraws and extracts the cell. signoff's faults check replays both in CI. The cut fails the logic check and the bypass fails the mutex_overlap row of the mutex bench (benches/mutex.sp).
+     - tests/faults/mutex_filter_cut.patch and mutex_filter_bypassed.patch each change cells/ub_mutex2_1/ub_mutex2_1.cdl and ubod/cells/ub_mutex2_1.py together, and their build (``make gds lef extract``) redraws and extracts the cell. signoff's faults check replays both in CI. The cut fails the logic check. The bypass fails the grant-loads row, since the hold timers keep its overlap under the mutex_overlap row (row H5 below).
    * - O4b, L5
      - A fault patched into the CDL alone is replayed on a stale GDS and extraction, so the keeper-deleted cell keeps its keeper.
      - high
@@ -64,7 +64,7 @@ First review
      - Mutex handover, R1 released while R2 waits. The overlap reaches 0.36 V with 20 fF on G1 at tt.
      - medium
      - Break-before-make grants, or a max_capacitance on G1 and G2 where the row holds. The bench covers handovers in both orders.
-     - ub_mutex2_1 has buffered grants interlocked at the pins, and Liberty carries a max_capacitance of 300 fF on G1 and G2. The mutex bench (benches/mutex.sp) runs arrivals and handovers in both orders with all four pairs of 1 fF and 300 fF on the extracted cell at the three CI corners, and the mutex_overlap row judges it in CI. doc/cells/ub_mutex2_1.md gives the figures.
+     - ub_mutex2_1 has buffered grants, an interlock timed by copies of each grant's fall at 300 fF (row H0 below), and Liberty carries a max_capacitance of 300 fF on G1 and G2. The mutex bench (benches/mutex.sp) runs arrivals and handovers in both orders with all four pairs of 1 fF and 300 fF on the extracted cell at the three CI corners, and the mutex_overlap row judges it in CI. doc/cells/ub_mutex2_1.md gives the figures.
    * - O5, B1
      - CI on 2 cores with full 7 by 7 tables would take about 68 minutes against a 60-minute limit.
      - high
@@ -148,8 +148,8 @@ The rules that the second review's cases led to (doc/cells/ub_hsctl_1.md, ub_mut
    * - 4
      - Break-before-make grants alone do not meet the 10 percent row. NOR-interlocked grants still gave 39 to 42 percent with 300 fF on the old grant and 1 fF on the new, since no static gate switches below 10 percent of VDD.
      - medium
-     - Buffered grants, an interlock at the output pins and a max_capacitance set from the worst load pair with the interlock in place, all three.
-     - Not built yet. The mutex_overlap row with all four load pairs.
+     - Buffered grants, an interlock that holds the new grant until the old one is low, and a max_capacitance set from the worst load pair with the interlock in place, all three. The interlock watched the output pins at first and now runs on timers (row H0 below).
+     - The mutex_overlap row with all four load pairs (benches/mutex.sp).
    * - 5
      - Arrivals with unequal grant loads shift the decision. With 300 fF on G1 and 1 fF on G2, R1 lost while arriving up to 100 fs first at tt and ff and 200 fs at ss, so "first request wins down to 1 fs" fails and the tau fit is skewed.
      - low
@@ -200,3 +200,50 @@ Once five cells were drawn and measured, the library's rules changed. They now c
 
 The review found these sound. ub_ac2p_1 restacked in the o21ai's order, with 0.90 um NMOS in its first stage and a 0.74 and 1.12 um output, stays at or below 1.0 on schematics without wiring. The Via1 overhang rule fits the kit, whose nearest Metal1 sits 0.105 um from a cell edge. ub_c2_1's switching level stays between 0.497 and 0.523 VDD at every corner. The drawn ub_ac2p_1 is not restacked yet, which the pending rows of its kit figures name. Its A and P pins start 0.09 um from the cell's left edge, so a Via1 centred on their ends puts its Metal1 pad past the 0.09 um that the overhang rule keeps, and the pins are not moved yet.
 
+
+Review of the hold timers
+-------------------------
+
+ub_mutex2_1's interlock moved from the grant pins to timers that copy each grant's fall at the largest load, after its Liberty missed the cell with unequal grant loads (row H0). One reviewer with no part in the change read the requirements, the old schematic and the new one, and worked the cases with short ngspice runs on the schematics at the six corners. It saw the timers with a replica of two short NMOS in series and without the inverters, which are the fix to its first row. doc/cells/ub_mutex2_1.md holds the cell as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H0
+     - Unequal grant loads. Liberty, characterised with both grants loaded alike, missed the handover arcs by 8 to 44 percent, because the pin interlock put the old grant's load into the new grant's delay.
+     - high
+     - Timers that copy the old grant's fall at 300 fF gate the interlock in place of the pins.
+     - The grant-loads bench and our row mutex_grant_loads, which the fault mutex_interlock_on_pins fails.
+   * - H1
+     - A request that arrives while the other grant's timer is still falling. With 1 fF on both grants at tt, R2 rising 412 ps after G1 fell got G2 47.5 ps (11.9 percent) later than the later of its two arcs, since the slowly falling hold node left the stacks half on. At the other corners it was 6.8 to 13.4 percent.
+     - medium
+     - Two inverters give each hold node a clean edge. On the extracted cell the excess is now at most 1.4 percent of R2's delay at tt, 2.8 percent at ss_1p08V_125C and 1.3 percent at ff_1p32V_125C.
+     - tests/test_mutex_timing.py at tt, on the extracted cell.
+   * - H2
+     - Tau on the schematic is 70.9 ps at ss_1p08V_125C and 163.5 ps at ss_1p08V_m40C, against 65 and 150 ps.
+     - breaks a row
+     - None in this change. The latch is unchanged and gave the same figures before it.
+     - The mutex bench. Both rows stand on signoff/pending with the extracted figures.
+   * - H3
+     - Every handover takes as long as one from a 300 fF grant. With 1 fF on both grants the new grant took 968 ps at tt, against 529 ps with the pin interlock.
+     - low
+     - None. It is the price of a delay that Liberty can carry, and the cell's note states it.
+     - The grant-loads bench's handover figures.
+   * - H4
+     - Less room above max_capacitance. At ff_1p32V_125C the overlap with a light new grant passed 10 percent between 350 and 400 fF on the old grant, and at 50 percent the timer fell before a 300 fF pin at tt and ss, so the margin at 300 fF comes from F2 to G2 as well.
+     - low
+     - None needed at 300 fF, which Liberty's max_capacitance keeps. The study's load search gives the largest load at each corner.
+     - The mutex_overlap row at all four load pairs, and studies/mutex_sizing.
+   * - H5
+     - mutex_filter_bypassed no longer breaks the overlap row. With the hold pull-downs the extracted cell overlapped by 7.9, 7.5 and 9.2 percent at tt, ss_1p08V_125C and ff_1p32V_125C, under 10 percent. Found by signoff's faults check, not by the reviewer.
+     - medium
+     - The fault names the grant-loads row, which it fails by 58.7 percent at tt, since its grants come up through one PMOS instead of the stack. No row of ours holds the filter through a long metastable state yet.
+     - signoff's faults check.
+
+Found sound in the same review, on the schematics: the overlap at all six corners with all four load pairs in both orders, at most 4.80 percent at ff_1p32V_125C; the new grant's delay within 0.6 percent with 1 or 300 fF on the old grant at every corner, and with a 2507 ps release edge; a release 0 or 50 ps after the grant came up, at most 1.50 percent of overlap; arrivals down to 1 fs apart, which the first request won with equal and unequal loads; a 0.30 V glitch of 300 ps on every input in ten states, which moved no output by more than 0.001 percent of VDD; every state held for 1 ms at ff_1p32V_125C and tt; both earlier faults, still caught; and the grants' bump at power-up, which the old cell shows too.

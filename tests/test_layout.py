@@ -116,17 +116,47 @@ def mutex():
 def test_ub_mutex2_1_frame(mutex):
     drawing = ub_mutex2_1.build(mutex)
     boundary = region(drawing, "prBoundary").bbox()
-    assert (boundary.width(), boundary.height()) == (12000, 3780)
+    assert (boundary.width(), boundary.height()) == (21600, 3780)
     gates = region(drawing, "GatPoly") & region(drawing, "Activ")
-    assert gates.count() == 30
-    assert drawing.chain(*ub_mutex2_1.PMOS_RUNS[2]) == ["F1_SOURCE", "LOCK1", "O2", "VDD", "O2"]
+    assert gates.count() == 46
+    stack = next(run for run in ub_mutex2_1.PMOS_RUNS if run[1] == "F1_SOURCE")
+    assert drawing.chain(*stack) == ["F1_SOURCE", "LOCK1", "O2", "VDD", "O2"]
+    timer = next(run for run in ub_mutex2_1.NMOS_RUNS if run[1] == "HOLD1_N")
+    assert drawing.chain(*timer) == ["HOLD1_N", "VSS", "VSS", "TIMER1"]
+
+
+def test_ub_mutex2_1_timer_drains_line_up(mutex):
+    # The timer node's Metal2 strip runs straight up from the replica's drain to the pull-up's.
+    drawing = ub_mutex2_1.build(mutex)
+    table = drawing.rules
+    x = ub_mutex2_1.gate_columns(table, drawing.width, 1.4, 0.5)
+    replica_drain = x["replica1"] + 0.25 + table["Cnt.f"] + table["Cnt.a"] / 2
+    pull_drain = x["pull1"] - table["Gat.a"] / 2 - table["Cnt.f"] - table["Cnt.a"] / 2
+    assert replica_drain == pytest.approx(pull_drain)
+    assert x["finger1a"] - x["capacitor1"] == pytest.approx(x["capacitor2"] - x["finger2a"])
+
+
+def test_ub_mutex2_1_core_keeps_its_tracks(mutex):
+    # The timer moves the core by whole tracks, so a longer capacitor moves it one more track.
+    table = rules.load()
+    width = 47 * table["site_width"]
+    near = ub_mutex2_1.gate_columns(table, width, 1.4, 0.5)
+    far = ub_mutex2_1.gate_columns(table, width, 1.6, 0.5)
+    assert (far["finger1a"] - near["finger1a"]) / table["site_width"] == pytest.approx(1)
+
+
+def test_ub_mutex2_1_pull_up_too_close_to_its_capacitor_fails(tmp_path):
+    # With a replica as short as Gat.a the pull-up's drain lies just Act.b from the capacitor's.
+    ub_mutex2_1.gate_columns(rules.load(), 45 * 0.48, 1.4, 0.13)
+    with pytest.raises(layout.LayoutError, match="too close to its capacitor"):
+        ub_mutex2_1.gate_columns(rules.load(shifted_table(tmp_path, "Act.b", 0.005)), 45 * 0.48, 1.4, 0.13)
 
 
 def test_ub_mutex2_1_filter_sources_on_diffusions_of_their_own(mutex):
     # The planted faults cut these wires or move them to VDD, so no Activ may join them instead.
     drawing = ub_mutex2_1.build(mutex)
-    x = ub_mutex2_1.gate_columns(drawing.rules, drawing.width)
-    top = db.Region(db.Box(0, 3000, 12000, 3300)) & region(drawing, "Activ").merged()
+    x = ub_mutex2_1.gate_columns(drawing.rules, drawing.width, 1.4, 0.5)
+    top = db.Region(db.Box(0, 3000, 18720, 3300)) & region(drawing, "Activ").merged()
     for filt, stack in (("filter1", "lock1_outer"), ("filter2", "lock2_outer")):
         gap = int((x[filt] + x[stack]) / 2 * 1000)
         assert top.interacting(db.Region(db.Box(gap - 5, 3000, gap + 5, 3300))).is_empty()
@@ -138,7 +168,7 @@ def test_ub_mutex2_1_column_of_two_gates_fails(mutex):
 
 
 def test_ub_mutex2_1_too_few_sites_fails(mutex, monkeypatch):
-    monkeypatch.setattr(ub_mutex2_1, "SITES", 24)
+    monkeypatch.setattr(ub_mutex2_1, "SITES", 44)
     with pytest.raises(layout.LayoutError, match="no room between the latch halves"):
         ub_mutex2_1.build(mutex)
 
@@ -275,3 +305,23 @@ def test_ub_dor2_1_via_room_on_a(domino_or):
         drawing.via_room("A", round(x - 0.145, 3), y)
     with pytest.raises(layout.LayoutError, match="no Metal1 of EN"):
         drawing.via_room("EN", x, y)
+
+
+def test_ub_mutex2_1_hold_pad_without_room_fails(mutex, monkeypatch):
+    # The pad that feeds the second inverter has 0.03 um to spare between the hold strap and
+    # the first inverter's gate, so the second inverter may move 0.03 um closer and no more.
+    columns = ub_mutex2_1.gate_columns
+
+    def closer(step):
+        def moved(*args):
+            x = columns(*args)
+            x["restore1b"] += step
+            x["restore2b"] -= step
+            return x
+        return moved
+
+    monkeypatch.setattr(ub_mutex2_1, "gate_columns", closer(0.03))
+    ub_mutex2_1.build(mutex)
+    monkeypatch.setattr(ub_mutex2_1, "gate_columns", closer(0.035))
+    with pytest.raises(layout.LayoutError, match="pad between the inverters"):
+        ub_mutex2_1.build(mutex)

@@ -52,7 +52,7 @@ def device_lines(text):
 
 def test_schematic_becomes_device_calls():
     lines = device_lines(run.schematic_deck())
-    assert len(lines) == 30 and all(line.startswith("X") for line in lines)
+    assert len(lines) == 46 and all(line.startswith("X") for line in lines)
 
 
 def test_filter_cut_opens_only_g1_filter_source():
@@ -388,7 +388,7 @@ def test_variants_report_takes_the_least_load_of_both_orders():
             "largest_load.r2_releases.low_ff": 350.0, "largest_load.r2_releases.high_ff": 352.0,
             "largest_load.r1_releases.grant_ps": 420.0})
     text = run.variants_report(results, 10.0)
-    assert "ub_mutex2_1 schematic (30 transistors)" in text and "first_guess (24 transistors)" in text
+    assert "ub_mutex2_1 schematic (46 transistors)" in text and "first_guess (24 transistors)" in text
     assert text.count("tt_1p20V_27C 350 fF, 420 ps") == len(run.VARIANTS) + 1
 
 

@@ -24,10 +24,10 @@ module ub_mutex2_1 (R1, R2, G1, G2);
 
   // rise and fall delays at slew 174 ps and load 39 fF
   specify
-    (R1 => G1) = (0.5893, 0.2962);
-    (R1 => G2) = (0.7981, 0.7981);
-    (R2 => G1) = (0.8009, 0.8009);
-    (R2 => G2) = (0.5917, 0.2990);
+    (R1 => G1) = (0.6103, 0.3052);
+    (R1 => G2) = (1.2312, 1.2312);
+    (R2 => G1) = (1.2481, 1.2481);
+    (R2 => G2) = (0.6086, 0.3066);
   endspecify
 endmodule
 `endcelldefine

@@ -51,7 +51,7 @@ OFFSET_WIDEST_FS = 0.05
 LOAD_SEARCH_FF = (1, 1000)
 
 # sizes tried on the way, each run through the load search at every corner
-VARIANTS = ("first_guess", "two_fingers", "two_fingers_stacked", "three_fingers")
+VARIANTS = ("first_guess", "two_fingers", "two_fingers_stacked", "three_fingers", "hold_short")
 VARIANT_DIR = HERE / "variants"
 
 FAULT_CORNER = "tt_1p20V_27C"

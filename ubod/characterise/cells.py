@@ -164,13 +164,16 @@ def mutex(name):
     """Two requests, two grants, never both high; the grant held keeps its place until its request falls.
 
     Both requests rising at once from no grant is the metastable case, which single moves never reach.
+    The leakage deck starts the grant buffers' inputs and the hold inverters' outputs as well as the
+    latch nodes. With fewer of them, the states with both requests high settled at the latch's balance
+    point at ss_1p08V_m40C.
     """
     return Cell(name, ("R1", "R2"), ("G1", "G2"),
                 lambda levels: (int(levels["R1"] and not levels["G2"]), int(levels["R2"] and not levels["G1"])),
                 "if (!R1) state_g1 = 1'b0;\nif (!R2) state_g2 = 1'b0;\n"
                 "if (R1 && state_g2 !== 1'b1) state_g1 = 1'b1;\nif (R2 && state_g1 !== 1'b1) state_g2 = 1'b1;",
                 "two-way mutual exclusion element, first request wins, G1 and G2 never both high",
-                (("o1", "G1"), ("o2", "G2")))
+                (("o1", "G1"), ("o2", "G2"), ("g1_n", "G1"), ("g2_n", "G2"), ("hold1_n", "G1"), ("hold2_n", "G2")))
 
 
 # ub_dc2_1 keeps its state on the dynamic node N_DYN, which is low while Z is high.

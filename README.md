@@ -6,7 +6,7 @@ ubod-handshake is a cell library for IHP SG13G2 with the asynchronous cells that
 |---|---|---|
 | ub_c2_1 | Z = A B + Z (A + B) | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing, kit and noise benches |
 | ub_ac2p_1 | Z = A (P + Z) | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing, kit and noise benches |
-| ub_mutex2_1 | G1 and G2 never both high, first request wins | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing, mutex and noise benches |
+| ub_mutex2_1 | G1 and G2 never both high, first request wins | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing, mutex, grant-loads and noise benches |
 | ub_dc2_1 | Z = A B + Z (A + B), on the noise-tolerant domino stage | drawn, DRC and LVS clean, LEF, Liberty at six corners, Verilog with timing, retention and noise benches |
 | ub_dor2_1 | Z' = EN (Z + A + B) + !EN Z (A + B), precharged OR2 for PCHB pipelines | drawn, DRC and LVS clean, LEF, Liberty with min_pulse_width at six corners, Verilog with timing, retention, PCHB ring, noise and domino benches |
 | ub_c2_2, ub_c2r_1, ub_c3_1, ub_ac2m_1, ub_hsctl_1 | see doc/cells | not built yet |
@@ -34,7 +34,7 @@ make test   # unit tests and the FIFO in Icarus
 
 ## Sign-off
 
-`signoff run signoff/ubod.toml` signs off the library at the three CI corners (tt_1p20V_27C, ss_1p08V_125C, ff_1p32V_125C), and `make corners` runs signoff/ubod_corners.toml at the cold ones. The latest run at the cold corners was `signoff run signoff/ubod_corners.toml --only logic,liberty,arcs,rebuilt,spec` on the cold Liberty that the characteriser wrote, which left out the layout checks since they do not depend on the corner. Every item it ran was passed or open, with no failure off the pending list. ub_c2_1, ub_ac2p_1, ub_mutex2_1, ub_dc2_1 and ub_dor2_1 passed every logic, Liberty and arcs item, ub_dor2_1's min_pulse_width among them. mutex_overlap, both retention rows and pchb_cycles passed, the last with 13 cycles at ss_1p08V_m40C. That run came before the specification's mutex tau and balance rows and the kit rows over the whole Liberty index. ub_mutex2_1's tau and balance from the same bench miss those rows at the cold corners, and the kit bench over the index, run with `signoff sim signoff/ubod_corners.toml kit --corner CORNER`, misses ub_c2_1's delay row and both of ub_ac2p_1's kit rows there, as at the CI corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on signoff/pending. The limits come from the specification in signoff/ubod.limits.toml and signoff/ubod_corners.limits.toml, which are locked copies.
+`signoff run signoff/ubod.toml` signs off the library at the three CI corners (tt_1p20V_27C, ss_1p08V_125C, ff_1p32V_125C), and `make corners` runs signoff/ubod_corners.toml at the cold ones. The latest run at the cold corners was `signoff run signoff/ubod_corners.toml` on the build of this change, with the cold Liberty that the characteriser wrote, and it ended SIGNOFF OPEN with no failure off the pending list. ub_c2_1, ub_ac2p_1, ub_mutex2_1, ub_dc2_1 and ub_dor2_1 passed every logic, Liberty and arcs item, ub_dor2_1's min_pulse_width among them. mutex_overlap, mutex_grant_loads, both retention rows, pchb_cycles, every noise row of a built cell and ub_c2_1's kit energy row passed. ub_mutex2_1's tau and balance rows miss there, and so do ub_c2_1's kit delay row and both of ub_ac2p_1's kit rows, as at the CI corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on signoff/pending. The limits come from the specification in signoff/ubod.limits.toml and signoff/ubod_corners.limits.toml, which are locked copies.
 
 ## Layout generator
 
@@ -46,7 +46,7 @@ Each cell is drawn by the package ubod with klayout.db from one rule table, ubod
 
 The benches in benches/ are ngspice decks that signoff runs on the extracted netlists at every corner. The kit bench compares ub_c2_1 and ub_ac2p_1 with the kit-cell loops they replace, which tests/cases/kit/ builds from kit cells. It runs every arc at all 25 points of the Liberty index, one run for each slew with a copy of each cell and loop at each load, and the worst point sets each delay and energy ratio. The reader fails when any arc is missing at any point of the index. doc/cells/ub_c2_1.md and ub_ac2p_1.md give its figures. The mutex bench runs ub_mutex2_1's arrivals, handovers and a search for its balance point, and gives the grant overlap and the resolution time constant.
 
-The grant-loads bench runs ub_mutex2_1 through all eight arcs with unequal loads on its grants, 1 and 300 fF both ways round and ub_fifo4's own 5 and 40 fF, at the first and last slew of the index. At a handover the new grant rises only as the old one falls, so its delay depends on the old grant's load, which the characteriser sets equal to the new one's. The reader compares every delay with the committed Liberty's at the output's own load, and its figure, for our stretch row mutex_grant_loads, is how far the worst arc lies past 5 percent or 2 ps of the cell's delay, in percent of that delay. `signoff sim signoff/ubod.toml grant_loads --corner CORNER`, with signoff/ubod_corners.toml at the cold corners, gave 37.4 to 40.0 percent at the six corners, each time from the handover to a 1 fF G1 from a 300 fF G2 at 18.6 ps.
+Every timed run loads both of a cell's outputs alike, so each Liberty table of ub_mutex2_1 holds for any load on the other grant only because the cell's delays do not depend on it. The grant-loads bench checks that. It runs ub_mutex2_1 through all eight arcs with unequal loads on its grants, 1 and 300 fF both ways round and ub_fifo4's own 5 and 40 fF, at the first and last slew of the index. The reader compares every delay with the committed Liberty's at the output's own load, and its figure, for our row mutex_grant_loads, is how far the worst arc lies past 5 percent or 2 ps of the cell's delay, in percent of that delay. doc/cells/ub_mutex2_1.md gives its figures.
 
 The retention bench holds ub_dc2_1 and ub_dor2_1 in each state that leaves a node kept, for up to 20 ms, and gives the shortest pause before Z moves by 10 percent of VDD. The PCHB ring bench runs three dual-rail stages of ub_dor2_1 with one token and counts its handshake cycles. The noise and domino benches are described below.
 
@@ -70,7 +70,7 @@ At the cold corners `signoff sim signoff/ubod_corners.toml noise --corner CORNER
 |---|---|---|---|
 | ub_c2_1 | 0.980 V | 1.055 V | 0.908 V |
 | ub_ac2p_1 | 0.905 V | 0.953 V | 0.866 V |
-| ub_mutex2_1 | at least 1.200 V | at least 1.080 V | 1.134 V |
+| ub_mutex2_1 | at least 1.200 V | at least 1.080 V | 1.140 V |
 | ub_dc2_1 | 1.139 V | at least 1.080 V | 1.047 V |
 | ub_dor2_1 | 1.073 V | at least 1.080 V | 0.975 V |
 | kit loop for ub_c2_1 | 0.984 V | at least 1.080 V | 0.923 V |
@@ -105,4 +105,4 @@ At the cold corners `signoff sim signoff/ubod_corners.toml noise --corner CORNER
 
 The whole run took 27 minutes. Within signoff the spec rows took 645 s and the faults 263 s, and the checks overlap. The kit bench now runs the whole Liberty index, and its run took 83 to 104 s a corner, most of it ngspice on one core. The unit tests took 28 s longer than in the run on 047c3cc.
 
-ub_c2_1 takes 140 timed runs a corner (4 arcs at 25 grid points and 8 input moves at 5 slews), about 0.16 s each, so its three corners cost about 70 s of one core. ub_ac2p_1 takes 130 runs on 8 transistors and costs a little less. If every cell cost what ub_c2_1 does, ten cells would take about 6 minutes on 2 cores. The cells still to come have more arcs and more transistors, though. Counting each cell's runs from its function and weighting them by transistor count gives about 35 times ub_c2_1's work, or about 20 minutes on 2 cores, which is over the 15 minutes budgeted. The three-input cells, ub_dor2_1 and ub_hsctl_1 make up most of it. ub_mutex2_1 turned out to cost about 55 s of one core a corner and ub_dc2_1 about 20 s, both timed alone on this machine.
+ub_c2_1 takes 140 timed runs a corner (4 arcs at 25 grid points and 8 input moves at 5 slews), about 0.16 s each, so its three corners cost about 70 s of one core. ub_ac2p_1 takes 130 runs on 8 transistors and costs a little less. If every cell cost what ub_c2_1 does, ten cells would take about 6 minutes on 2 cores. The cells still to come have more arcs and more transistors, though. Counting each cell's runs from its function and weighting them by transistor count gives about 35 times ub_c2_1's work, or about 20 minutes on 2 cores, which is over the 15 minutes budgeted. The three-input cells, ub_dor2_1 and ub_hsctl_1 make up most of it. ub_dc2_1 turned out to cost about 20 s of one core a corner, timed alone on this machine. ub_mutex2_1, with 46 transistors, took 133 s of one core at tt_1p20V_27C, timed while other jobs shared the machine.

@@ -66,26 +66,26 @@ The testbench also checks that the grants are never both high and never X after 
 | Result (latest `make icarus`) | Value |
 |---|---|
 | items | 256 in order, 128 from each producer |
-| FIFO full, empty | 105 times, 33 times |
-| requests that found the other grant high | 58 from producer 1, 54 from producer 2 |
-| grants given while both requests were high | 65, 32 to producer 1 and 33 to producer 2 |
+| FIFO full, empty | 104 times, 40 times |
+| requests that found the other grant high | 50 from producer 1, 43 from producer 2 |
+| grants given while both requests were high | 85, 43 to producer 1 and 42 to producer 2 |
 | of those, from requests raised in the same time step | 64, 32 to each |
-| ring | 5,602 cycles |
+| ring | 5,624 cycles |
 
 Four planted faults under tests/faults/ show that the checkers catch what they are for. One swaps two data bits of stage 1's bank, one takes stage 2's acknowledge from its own output, which loses an item, one holds the ring's first stage low in reset, which leaves the ring with no token, and one ties the merge's data select low, so producer 2's items enter as whatever DIN1 holds. All four are [[fault]] entries in signoff/ubod.toml, and tests/test_fifo_icarus.py applies them to a copy.
 
 ## Place and route
 
-`make block` runs ORFS on the ihp-sg13g2 platform with config.mk and ub_fifo4.sdc, and leaves its results under build/block. Our LEF, Liberty and GDS are added to the kit's. Synthesis adds no buffers and placement buffers no ports, so the routed block holds the same instances that Icarus ran. The resizer may still change a kit cell's drive, and in the latest run both admit gates became sg13g2_nor2b_2. The block has no clock, so the SDC gives its ports a budget against a virtual clock, and CTS finds no clock net and goes on.
+`make block` runs ORFS on the ihp-sg13g2 platform with config.mk and ub_fifo4.sdc, and leaves its results under build/block. Our LEF, Liberty and GDS are added to the kit's. Synthesis adds no buffers and placement buffers no ports. The resizer may still change a kit cell's drive, and in the latest run both admit gates became sg13g2_nor2b_2. It also buffers nets on paths that miss the port budget, and in the latest run it added 14 buffers there, so the routed block holds the instances that Icarus ran and those buffers. The block has no clock, so the SDC gives its ports a budget against a virtual clock, and CTS finds no clock net and goes on.
 
-| Result (latest `make block`, 105 s on three cores) | Value |
+| Result (latest `make block`, 156 s on 8 cores with other work) | Value |
 |---|---|
-| die | 108.075 by 108.075 um |
-| cells | 84, of 1606 um2, 33 percent of the core |
+| die | 108.9 by 108.9 um |
+| cells | 98, of 1767 um2, 34 percent of the core |
 | detailed routing | 0 violations |
-| worst slack, typical corner | 0.10 ns |
+| worst slack, typical corner | -0.56 ns |
 
-The flow's time in CI is in the README's time table. signoff's routed check passes the block's GDS through the kit's DRC and LVS and finds ub_c2_1, ub_ac2p_1, ub_mutex2_1, ub_dc2_1 and ub_dor2_1 as now drawn. Timing, antennas and density are not checked there. In the flow's OpenSTA at the typical corner the worst slack is 0.10 ns against the 4 ns budget. That path strings the mutex's cross arc (RIN1 to G2) onto the acknowledge loop, which no single handshake takes. Each stage's acknowledge feeds back into the previous stage's C-element, the ring closes on itself and the merge adds loops of its own, all through our cells' arcs. STA cuts each loop at one arc, and ub_fifo4.sdc names the arcs that it cuts in the FIFO and the merge.
+The flow's time in CI is in the README's time table. signoff's routed check passes the block's GDS through the kit's DRC and LVS and finds ub_c2_1, ub_ac2p_1, ub_mutex2_1, ub_dc2_1 and ub_dor2_1 as now drawn. Timing, antennas and density are not checked there. In the flow's OpenSTA at the typical corner the worst slack is -0.56 ns against the 4 ns budget. That path strings the mutex's handover arc from RIN1 falling to G2 rising, 1.10 ns, onto the merge's acknowledge loop and on through the four stages to ROUT, which no single handshake takes. Every handover of ub_mutex2_1 takes as long as one from a grant with 300 fF (doc/cells/ub_mutex2_1.md), so the budget's misses sit on its handover arcs. Each stage's acknowledge feeds back into the previous stage's C-element, the ring closes on itself and the merge adds loops of its own, all through our cells' arcs. STA cuts each loop at one arc, and ub_fifo4.sdc names the arcs that it cuts in the FIFO and the merge.
 
 ## Rules for the final block
 

@@ -1,12 +1,12 @@
 # Mutex sizing: ub_mutex2_1 on its schematic
 
-We sized ub_mutex2_1 with the decks in this folder, run on its schematic (cells/ub_mutex2_1/ub_mutex2_1.cdl) at the three CI corners. The study measures how far the grants overlap at arrivals and handovers with every load pair, whether the first request wins, the decision offset that unequal loads leave, the resolution time constant tau, and the largest grant load at which the specification's overlap row still holds. It also runs the mutex's two planted faults on the schematic. The circuit and the reasons for its sizes are in doc/cells/ub_mutex2_1.md. Nothing here is a sign-off figure, since the mutex bench will measure the same on the extracted netlist once the cell is drawn.
+We sized ub_mutex2_1 with the decks in this folder, run on its schematic (cells/ub_mutex2_1/ub_mutex2_1.cdl) at the three CI corners. The study measures how far the grants overlap at arrivals and handovers with every load pair, whether the first request wins, the decision offset that unequal loads leave, the resolution time constant tau, and the largest grant load at which the specification's overlap row still holds. It also runs the mutex's two planted faults on the schematic. The circuit and the reasons for its sizes are in doc/cells/ub_mutex2_1.md. Nothing here is a sign-off figure, since the mutex and grant-loads benches measure the same on the extracted netlist.
 
 ## Running the decks
 
 `python3 studies/mutex_sizing/run.py` converts the CDL for ngspice (its MOS lines become calls of the kit's device subcircuits), writes a wrapper per deck, corner and load pair into a new temporary folder, runs each with `ngspice -b` on one thread and prints the report. `--variants` runs the load search on the sizing variants in variants/ instead. The overlap limit comes from the mutex_overlap row of signoff/ubod.limits.toml (mutex.overlap_pct, at most 10 percent of VDD). The runner needs $PDK_ROOT with the IHP SG13G2 kit and ngspice on the PATH. The kit's own .spiceinit expects a $PDK variable, so this folder carries its own, which loads the PSP OSDI models from $PDK_ROOT, sets one thread and fixes the random seed (no deck draws random numbers).
 
-The study is 42 decks. On this machine, with 8 cores running 8 decks at once, the last two runs took 622 and 723 s while other work shared the machine. An earlier run with one fault case fewer used 51 CPU-minutes, so expect roughly four times the wall time on 2 cores. The variants are 15 decks and took 548 and 614 s in two runs. tests/test_mutex_sizing.py, part of `make test`, runs the runner's parsing, netlist edits and judges on small written inputs, without ngspice.
+The study is 42 decks. On this machine the latest run took 1576 s with 4 decks at once and 80 CPU-minutes, while other work shared the machine, so expect about 40 minutes on 2 cores. The variants are 18 decks and took 1298 s with 4 at once in the latest run. tests/test_mutex_sizing.py, part of `make test`, runs the runner's parsing, netlist edits and judges on small written inputs, without ngspice.
 
 A run fails, and says why, when ngspice exits with an error or reports a netlist error, when a figure is missing or not a number, when a grant has not settled (the winner at 90 percent of VDD or more and the other at 10 percent or less), or when two figures contradict each other, such as a first request that loses at a gap wider than the measured decision offset.
 
@@ -32,20 +32,20 @@ In percent of VDD. The arrivals column is the worst of the twelve arrival runs o
 
 | Corner | G1, G2 load | Arrivals | Handover, R1 released | Handover, R2 released |
 |---|---|---|---|---|
-| tt_1p20V_27C | 1 fF, 1 fF | 0.047 | 0.13 | 0.13 |
-| tt_1p20V_27C | 1 fF, 300 fF | 0.051 | 0.04 | 2.86 |
-| tt_1p20V_27C | 300 fF, 1 fF | 0.051 | 2.86 | 0.04 |
-| tt_1p20V_27C | 300 fF, 300 fF | 0.044 | 1.73 | 1.73 |
-| ss_1p08V_125C | 1 fF, 1 fF | 0.071 | 0.13 | 0.13 |
-| ss_1p08V_125C | 1 fF, 300 fF | 0.046 | 0.04 | 2.36 |
-| ss_1p08V_125C | 300 fF, 1 fF | 0.046 | 2.36 | 0.04 |
-| ss_1p08V_125C | 300 fF, 300 fF | 0.041 | 1.48 | 1.48 |
-| ff_1p32V_125C | 1 fF, 1 fF | 0.056 | 0.16 | 0.16 |
-| ff_1p32V_125C | 1 fF, 300 fF | 0.076 | 0.05 | 7.36 |
-| ff_1p32V_125C | 300 fF, 1 fF | 0.076 | 7.36 | 0.05 |
-| ff_1p32V_125C | 300 fF, 300 fF | 0.072 | 4.30 | 4.30 |
+| tt_1p20V_27C | 1 fF, 1 fF | 0.005 | 0.00 | 0.00 |
+| tt_1p20V_27C | 1 fF, 300 fF | 0.002 | 0.00 | 3.06 |
+| tt_1p20V_27C | 300 fF, 1 fF | 0.002 | 3.06 | 0.00 |
+| tt_1p20V_27C | 300 fF, 300 fF | 0.000 | 1.75 | 1.75 |
+| ss_1p08V_125C | 1 fF, 1 fF | 0.005 | 0.00 | 0.00 |
+| ss_1p08V_125C | 1 fF, 300 fF | 0.001 | 0.00 | 2.57 |
+| ss_1p08V_125C | 300 fF, 1 fF | 0.001 | 2.57 | 0.00 |
+| ss_1p08V_125C | 300 fF, 300 fF | 0.000 | 1.50 | 1.50 |
+| ff_1p32V_125C | 1 fF, 1 fF | 0.008 | 0.00 | 0.00 |
+| ff_1p32V_125C | 1 fF, 300 fF | 0.004 | 0.00 | 4.00 |
+| ff_1p32V_125C | 300 fF, 1 fF | 0.004 | 4.00 | 0.00 |
+| ff_1p32V_125C | 300 fF, 300 fF | 0.001 | 2.49 | 2.49 |
 
-The row holds at 300 fF for every pair at every corner. As in the second review's case 3, the worst pair is a heavy old grant with a light new one, and ff_1p32V_125C is the worst corner with 7.36 percent. Arrivals stay below 0.08 percent in every run.
+The row holds at 300 fF for every pair at every corner. As in the second review's case 3, the worst pair is a heavy old grant with a light new one, and ff_1p32V_125C is the worst corner with 4.00 percent. Arrivals stay below 0.01 percent in every run.
 
 ## Largest load
 
@@ -53,11 +53,11 @@ The load search takes the worst pair, with the new grant at 1 fF, and gives the 
 
 | Corner | Largest passing load on the old grant | Least failing load |
 |---|---|---|
-| tt_1p20V_27C | 594.9 fF | 598.9 fF |
-| ss_1p08V_125C | 645.0 fF | 649.4 fF |
-| ff_1p32V_125C | 376.0 fF | 378.6 fF |
+| tt_1p20V_27C | 383.7 fF | 386.3 fF |
+| ss_1p08V_125C | 388.9 fF | 391.5 fF |
+| ff_1p32V_125C | 378.6 fF | 381.1 fF |
 
-So the overlap row holds up to 300 fF, and on the schematic up to 376 fF, set by ff.
+So the overlap row holds up to 300 fF, and on the schematic up to 378.6 fF, set by ff.
 
 ## First request wins
 
@@ -65,21 +65,21 @@ The decision offset is R1's lead over R2 at which the winner changes, positive w
 
 | Corner | Equal loads | 300 fF on G1, 1 fF on G2 | 1 fF on G1, 300 fF on G2 |
 |---|---|---|---|
-| tt_1p20V_27C | within 0.012 fs of zero | +12.616 fs | -12.616 fs |
-| ss_1p08V_125C | within 0.012 fs of zero | +15.460 fs | -15.460 fs |
-| ff_1p32V_125C | within 0.012 fs of zero | +15.497 fs | -15.497 fs |
+| tt_1p20V_27C | within 0.012 fs of zero | within 0.012 fs of zero | within 0.012 fs of zero |
+| ss_1p08V_125C | within 0.012 fs of zero | within 0.012 fs of zero | within 0.012 fs of zero |
+| ff_1p32V_125C | within 0.012 fs of zero | within 0.012 fs of zero | within 0.012 fs of zero |
 
-Each bracket is 0.012 fs wide. With equal loads the first request won every arrival from 100 ps down to 1 fs, in both orders, at every corner. With unequal loads the request of the heavily loaded grant lost at 10 fs and at 1 fs ahead, at every corner, as the offset predicts, and won from 100 fs up. So on the schematic the first request wins down to 1 fs with equal loads, and with any pair once it leads by more than 15.5 fs. The unbuffered stand-in of the review of the changes (doc/design_review.rst, row 5) lost at up to 100 to 200 fs.
+Each bracket is 0.012 fs wide. The first request won every arrival from 100 ps down to 1 fs, in both orders, with all four load pairs at every corner. The grant pins reach nothing inside the cell, so their loads leave the decision alone. The unbuffered stand-in of the review of the changes (doc/design_review.rst, row 5) lost at up to 100 to 200 fs.
 
 ## Tau and delays
 
-Tau is the slope of the resolution time, from the first request's half-supply crossing to the winning grant's, against the log of R1's lead less the decision offset. It is fitted over leads of 1 ps, 100 fs, 10 fs and 1 fs in both orders, separately for each winning grant since each rises into its own load. All fitted values at a corner agree within 0.2 ps. With unequal loads the heavy grant wins only two of those runs, which is too few for a fit.
+Tau is the slope of the resolution time, from the first request's half-supply crossing to the winning grant's, against the log of R1's lead less the decision offset. It is fitted over leads of 1 ps, 100 fs, 10 fs and 1 fs in both orders, separately for each winning grant since each rises into its own load. All fitted values at a corner agree within 0.1 ps. The new grant's delay at a handover is the same within 1 percent whether the old grant carries 1 or 300 fF.
 
 | Corner | Tau | Request to grant at 1 fF, 100 ps apart | The same at 300 fF | At 1 fF, 1 fs apart | Release to new grant at 1 fF, old grant at 1 fF | The same with 300 fF on the old grant | Release to old grant falling, 1 fF | The same at 300 fF |
 |---|---|---|---|---|---|---|---|---|
-| tt_1p20V_27C | 39.0 ps | 396 ps | 1277 ps | 788 ps | 529 ps | 938 ps | 176 ps | 440 ps |
-| ss_1p08V_125C | 70.5 ps | 642 ps | 2020 ps | 1371 ps | 848 ps | 1545 ps | 276 ps | 710 ps |
-| ff_1p32V_125C | 23.7 ps | 275 ps | 898 ps | 512 ps | 370 ps | 675 ps | 123 ps | 335 ps |
+| tt_1p20V_27C | 39.0 ps | 412 ps | 1300 ps | 805 ps | 939 ps | 933 ps | 179 ps | 450 ps |
+| ss_1p08V_125C | 70.5 ps | 668 ps | 2058 ps | 1399 ps | 1544 ps | 1535 ps | 281 ps | 723 ps |
+| ff_1p32V_125C | 23.6 ps | 288 ps | 917 ps | 525 ps | 766 ps | 762 ps | 125 ps | 341 ps |
 
 The mutex_tau row asks for at most 40 ps and is a stretch row, printed without gating. The schematic meets it at tt and ff and misses it at ss by about 30 ps.
 
@@ -89,15 +89,15 @@ We plant each fault by editing the CDL as the runner converts it. mutex_filter_c
 
 | Netlist | R1 alone | R2 alone | Arrivals 1 fs apart, 1 fF | Handover, 1 fF on both | Handover, 300 fF on the old grant, worse order |
 |---|---|---|---|---|---|
-| healthy | G1 grants | G2 grants | the first request wins | 0.13 % | 2.86 % |
-| mutex_filter_cut | no grant | G2 grants | G2 wins in both orders | 0.08 % | 0.13 % |
-| mutex_filter_bypassed | G1 grants | G2 grants | the first request wins | 0.10 % | 35.82 % |
+| healthy | G1 grants | G2 grants | the first request wins | 0.00 % | 3.06 % |
+| mutex_filter_cut | no grant | G2 grants | G2 wins in both orders | 0.00 % | 0.01 % |
+| mutex_filter_bypassed | G1 grants | G2 grants | the first request wins | 0.01 % | 14.19 % |
 
-With the cut, G1 never rose above 3.0 mV in any of the seven cases, so the logic check sees G1 stuck low. The bypass breaks the overlap row, but only through the heavy handover, where both grants stood at 0.43 V or more at once. Moving the filter sources to VDD also takes the interlock stacks out of the grants' pull-up paths, leaving the interlock pull-downs alone. With 1 fF on both grants its handover stays at 0.10 percent, so the overlap row catches this fault only because the mutex bench runs the 300 fF pairs.
+With the cut, G1 never rose above 0.1 mV in any of the seven cases, so the logic check sees G1 stuck low. The bypass breaks the overlap row, but only through the heavy handover, where both grants stood at 0.17 V at once. Moving the filter sources to VDD also takes the interlock stacks out of the grants' pull-up paths and leaves the pull-downs on the hold nodes, which hold the new grant's filter low until its timer runs out. With 1 fF on both grants its handover stays at 0.01 percent, so the overlap row catches this fault only because the mutex bench runs the 300 fF pairs.
 
 ## Sizing variants
 
-Each variant is the cell with one change of sizes or topology, run through largest_load.sp at every corner (`--variants`). The load is the least of both orders, and the delay is from R1 to G1 with R1 alone and 1 fF on G1, from the first run of the search.
+Each variant is run through largest_load.sp at every corner (`--variants`). The first four gate the interlock from the other grant's pin and have no timers, and they differ from the cell in the output stage and the stacks. hold_short is the cell with its timer capacitors 1.0 um long. The load is the least of both orders, and the delay is from R1 to G1 with R1 alone and 1 fF on G1, from the first run of the search.
 
 | Variant | Transistors | Largest load, tt / ss / ff | Request to grant, tt / ss / ff |
 |---|---|---|---|
@@ -105,9 +105,10 @@ Each variant is the cell with one change of sizes or topology, run through large
 | two_fingers, narrow filter path with one interlock PMOS, two output NMOS fingers | 26 | 239 / 256 / 152 fF | 308 / 494 / 217 ps |
 | two_fingers_stacked, interlock stacks, two output NMOS fingers | 28 | 376 / 410 / 236 fF | 373 / 601 / 259 ps |
 | three_fingers, one interlock PMOS, three output NMOS fingers | 28 | 379 / 408 / 246 fF | 325 / 521 / 231 ps |
-| ub_mutex2_1, interlock stacks, three output NMOS fingers | 30 | 595 / 645 / 376 fF | 391 / 629 / 274 ps |
+| hold_short, timer capacitors 1.0 um long | 46 | 344 / 349 / 331 fF | 408 / 655 / 286 ps |
+| ub_mutex2_1, interlock stacks on hold timers, three output NMOS fingers | 46 | 384 / 389 / 379 fF | 408 / 655 / 286 ps |
 
-The last three reach 300 fF at tt and ss, and only the cell as sized reaches it at ff. Against three_fingers, the stacks add two PMOS and leave the PMOS row at 14 devices against 16 NMOS.
+Among the first four, two_fingers_stacked and three_fingers reach 300 fF at tt and ss but not at ff. The timed cell reaches it at every corner, and hold_short does too, with about 10 percent to spare where the cell keeps about 25 percent.
 
 ## Hazards in the decks
 
