@@ -42,11 +42,11 @@ Each cell is drawn by the package ubod with klayout.db from one rule table, ubod
 
 ## Characterisation
 
-`python3 -m ubod.characterise liberty CELL... --corners ... --out build/lib` runs ngspice on the netlists that `signoff extract` writes, with the kit's models for each corner. For each cell and corner one deck holds every timed run, one after another with the sources and the load altered between them, and a second deck holds the leakage states. A pool of one worker a core runs the decks, each ngspice on one thread in its own folder under build/char. Inputs are straight ramps whose 20 to 80 percent part is the slew, delays are taken at 50 percent, and the index is 5 slews (18.6 to 2507 ps) by 5 loads (1 to 300 fF) from the kit's own grid. A missing netlist, an ngspice complaint, a missing or unreadable measure or an output that has not settled stops the run, and no Liberty is written. `python3 -m ubod.characterise verilog` then writes each cell's model with specify delays from the typical Liberty.
+`python3 -m ubod.characterise liberty CELL... --corners ... --out build/lib` runs ngspice on the netlists that `signoff extract` writes, with the kit's models for each corner. For each cell and corner one deck holds every timed run, one after another with the sources and the load altered between them, and a second deck holds the leakage states. While an arc is timed every output of the cell carries the run's load, the one the arc names and the others alike. A pool of one worker a core runs the decks, each ngspice on one thread in its own folder under build/char. Inputs are straight ramps whose 20 to 80 percent part is the slew, delays are taken at 50 percent, and the index is 5 slews (18.6 to 2507 ps) by 5 loads (1 to 300 fF) from the kit's own grid. A missing netlist, an ngspice complaint, a missing or unreadable measure or an output that has not settled stops the run, and no Liberty is written. `python3 -m ubod.characterise verilog` then writes each cell's model with specify delays from the typical Liberty.
 
 The benches in benches/ are ngspice decks that signoff runs on the extracted netlists at every corner. The kit bench compares ub_c2_1 and ub_ac2p_1 with the kit-cell loops they replace, which tests/cases/kit/ builds from kit cells. It runs every arc at all 25 points of the Liberty index, one run for each slew with a copy of each cell and loop at each load, and the worst point sets each delay and energy ratio. The reader fails when any arc is missing at any point of the index. doc/cells/ub_c2_1.md and ub_ac2p_1.md give its figures. The mutex bench runs ub_mutex2_1's arrivals, handovers and a search for its balance point, and gives the grant overlap and the resolution time constant.
 
-Every timed run loads both of a cell's outputs alike, so each Liberty table of ub_mutex2_1 holds for any load on the other grant only because the cell's delays do not depend on it. The grant-loads bench checks that. It runs ub_mutex2_1 through all eight arcs with unequal loads on its grants, 1 and 300 fF both ways round and ub_fifo4's own 5 and 40 fF, at the first and last slew of the index. The reader compares every delay with the committed Liberty's at the output's own load, and its figure, for our row mutex_grant_loads, is how far the worst arc lies past 5 percent or 2 ps of the cell's delay, in percent of that delay. doc/cells/ub_mutex2_1.md gives its figures.
+Each Liberty table of ub_mutex2_1 therefore holds for any load on the other grant only because the cell's delays do not depend on it, and the grant-loads bench checks that. It runs ub_mutex2_1 through all eight arcs with unequal loads on its grants, 1 and 300 fF both ways round and ub_fifo4's own 5 and 40 fF, at the first and last slew of the index. The reader compares every delay with the committed Liberty's at the output's own load, and its figure, for our row mutex_grant_loads, is how far the worst arc lies past 5 percent or 2 ps of the cell's delay, in percent of that delay. doc/cells/ub_mutex2_1.md gives its figures.
 
 The retention bench holds ub_dc2_1 and ub_dor2_1 in each state that leaves a node kept, for up to 20 ms, and gives the shortest pause before Z moves by 10 percent of VDD. The PCHB ring bench runs three dual-rail stages of ub_dor2_1 with one token and counts its handshake cycles. The noise and domino benches are described below.
 

@@ -57,7 +57,7 @@ ub_dor2_1 works there as a one-rail PCHB stage. The stage before drives A, the i
 
 ## Simulation
 
-`make icarus` (run by `make test`) compiles ub_fifo4.v and tb_ub_fifo4.v with the cells' Verilog models and the kit's, with specify delays on. The models start at X, and so do the producers' requests until they go low during reset, so the run shows that the reset clears every controller and both grants.
+`make icarus` (run by `make test`) compiles ub_fifo4.v and tb_ub_fifo4.v with the cells' Verilog models and the kit's, with specify delays on. The models start at X, and so do the producers' requests until they go low during reset, so the run shows that the reset clears every controller and both grants. The cell models leave X only when an input changes, so a testbench must move every input, RIN1 and RIN2 among them, after time 0. Requests initialised low in their declarations under iverilog -g2012 leave the grants and the whole block at X.
 
 Each producer sends 128 items with random pauses from its own fixed seed. Bit 7 of an item names its producer and bits 6 to 0 are a shuffle of 0 to 127, so every item of a producer is distinct. The consumer, also with random pauses, checks that each item is the next one its producer sent, and at the end that all 256 arrived. The pace changes every 32 items of the merged stream so that the FIFO both fills and runs empty. Over the second half the producers meet before each request and raise both requests in the same time step. The mutex model gives G1 any tie that it sees in one evaluation, so at every second meeting producer 1 raises its request one delta step later, and each producer wins some of these ties. How the drawn cell settles a tie is for the mutex's own benches.
 

@@ -8,6 +8,8 @@ Two-way mutual-exclusion element: cross-coupled NAND2 gates on O1 and O2 with th
 | G1, G2 | output | grants, never both high, first request wins |
 | VDD, VSS | supply | rails, shared with the kit's rows |
 
+The Verilog model leaves X only when R1 or R2 changes, so a testbench must move both requests after time 0, and requests initialised low in their declarations under iverilog -g2012 leave G1 and G2 at X.
+
 ## Circuit
 
 The cell has 46 transistors in five parts (cells/ub_mutex2_1/ub_mutex2_1.cdl).
@@ -137,6 +139,6 @@ The post script fails without printing a figure when a file is missing or cannot
 
 These figures come from `signoff sim signoff/ubod.toml mutex --corner CORNER`, and with signoff/ubod_corners.toml at the cold corners, each with an --out folder of its own, on the extracted netlist (build/extracted/ub_mutex2_1.spice). At tt the whole command used 229 s of CPU while other jobs shared the machine. At every corner the worst overlap was a handover from a 300 fF G1 to a 1 fF G2, and the worst arrival or bisection run stayed below 0.01 percent. Tau at tt is 47.34 ps, against the schematic's 39.0 ps. It therefore misses the specification's mutex_tau_tt_ff row (40 ps) at tt_1p20V_27C and its 45 ps at tt_1p20V_m40C, and 87.13 ps misses mutex_tau_ss (65 ps) at ss_1p08V_125C, as 208.25 ps misses its 150 ps at ss_1p08V_m40C, while both ff corners pass. Those rows stand on signoff/pending. ss_1p08V_m40C sets the bisection runs' 9 ns, since its last grant settled at 6.9 ns.
 
-The drawn cell favours R1. With 1 fF on both grants R2 must lead by 2.84 ps at tt, 4.47 ps at ss and 2.26 ps at ff to win, where the schematic balanced within 0.006 fs. "First request wins" therefore holds only for leads beyond those, and at every corner R1 won every arrival in which R2 led by 1 ps or less, with all four pairs of loads. The wiring is the likely cause, since O2 carries more capacitance than O1 (see Layout). The grant loads leave the decision alone: every pair's bracket is the same to within its 0.024 fs, so the offset of a 300 fF grant against a 1 fF one is zero. The specification's mutex_balance row allows 1 ps either way, so the cell misses it at every corner, and the row stands on signoff/pending until the layout is a mirror image about its centre line.
+The drawn cell favours R1. With 1 fF on both grants and 50 ps request edges, R2 must lead by 2.84 ps at tt, 4.47 ps at ss and 2.26 ps at ff to win, where the schematic balanced within 0.006 fs. "First request wins" therefore holds only for leads beyond those, and at every corner R1 won every arrival in which R2 led by 1 ps or less, with all four pairs of loads. Slower request edges need a longer lead. The wiring is the likely cause, since O2 carries more capacitance than O1 (see Layout). The grant loads leave the decision alone: every pair's bracket is the same to within its 0.024 fs, so the offset of a 300 fF grant against a 1 fF one is zero. The specification's mutex_balance row allows 1 ps either way, so the cell misses it at every corner, and the row stands on signoff/pending until the layout is a mirror image about its centre line.
 
 tests/test_mutex_bench.py checks the bench at tt against plain ngspice decks of its own, on the extracted netlist where it exists. A deck of the worst handover alone, on a 1 ps step, measured 1.573 percent with .meas against 1.581 percent from the bench's handovers. A plain bisection of one mutex with 1 fF on each grant, at reltol 1e-7 on a 20 ps step, put the balance at -2841.21 fs, 0.31 fs from the bench's, and the bench's fit over its runs gave a tau of 47.25 ps. Arrivals 30, 100 and 300 fs either side of that balance, averaged over both orders, gave a slope of 46.99 ps.
