@@ -92,17 +92,17 @@ At the cold corners `signoff sim signoff/ubod_corners.toml noise --corner CORNER
 
 ## CI time
 
-.ci/run installs, builds, characterises, tests and signs off, and prints signoff/pending. The budget is 60 minutes on 2 cores. The times below are from the run of .ci/run on a fresh clone of commit e08db3f, held to 2 cores with taskset and started with an empty HOME, while the machine's other cores were idle. The install stage found the Python packages already installed.
+.ci/run installs, builds, characterises, tests and signs off, and prints signoff/pending. The budget is 60 minutes on 2 cores. The times below are from the run of .ci/run on a fresh clone of commit e7687a2, held to 2 cores with taskset and started with an empty HOME, while the machine's other cores were idle. The install stage found the Python packages already installed.
 
 | Stage | Budget on 2 cores | Latest CI run |
 |---|---|---|
-| install | 3 min | 6 s |
-| layout, LEF and extraction (five cells) | 2 min for ten cells | 4 s |
-| characterisation (five cells at three corners, with their extraction run again) | 15 min for ten cells | 411 s |
-| unit tests and the FIFO in Icarus | | 172 s |
-| block place and route (ub_fifo4, 84 cells) | 8 min | 135 s |
-| signoff (five cells, the kit, mutex, retention, PCHB, noise and domino benches, the routed block and eight faults) | 26 min with benches and faults | 910 s |
+| install | 3 min | 11 s |
+| layout, LEF and extraction (five cells) | 2 min for ten cells | 5 s |
+| characterisation (five cells at three corners, with their extraction run again) | 15 min for ten cells | 580 s |
+| unit tests and the FIFO in Icarus | | 445 s |
+| block place and route (ub_fifo4, 98 cells) | 8 min | 138 s |
+| signoff (five cells, the kit, mutex, grant-loads, retention, PCHB, noise and domino benches, the routed block and nine faults) | 26 min with benches and faults | 1657 s |
 
-The whole run took 27 minutes. Within signoff the spec rows took 645 s and the faults 263 s, and the checks overlap. The kit bench now runs the whole Liberty index, and its run took 83 to 104 s a corner, most of it ngspice on one core. The unit tests took 28 s longer than in the run on 047c3cc.
+The whole run took 47 minutes. Within signoff the spec rows took 1224 s, the arcs check 912 s and the faults 431 s, and the checks overlap. Signoff is over its 26-minute line by about 100 s, while the run as a whole stays 13 minutes inside the hour. Against the run on e08db3f, characterisation took 169 s longer, with ub_mutex2_1 grown from 30 to 46 transistors, and the unit tests 273 s longer.
 
 ub_c2_1 takes 140 timed runs a corner (4 arcs at 25 grid points and 8 input moves at 5 slews), about 0.16 s each, so its three corners cost about 70 s of one core. ub_ac2p_1 takes 130 runs on 8 transistors and costs a little less. If every cell cost what ub_c2_1 does, ten cells would take about 6 minutes on 2 cores. The cells still to come have more arcs and more transistors, though. Counting each cell's runs from its function and weighting them by transistor count gives about 35 times ub_c2_1's work, or about 20 minutes on 2 cores, which is over the 15 minutes budgeted. The three-input cells, ub_dor2_1 and ub_hsctl_1 make up most of it. ub_dc2_1 turned out to cost about 20 s of one core a corner, timed alone on this machine. ub_mutex2_1, with 46 transistors, took 133 s of one core at tt_1p20V_27C, timed while other jobs shared the machine.
